@@ -1,0 +1,106 @@
+# five input levels as parallel ngspice runs, one folder and one thread each
+
+namespace eval testmode {
+    variable levels {0.45 0.55 0.65 0.75 0.85}
+}
+
+proc testmode::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# the count of one run; a failed or garbled run is an error, never a zero
+proc testmode::count_of {log status} {
+    if {$status ne "0"} {
+        error "ngspice exited with $status"
+    }
+    if {[regexp -line {^(Error|ERROR)\M|Timestep too small|simulation\(s\) aborted} $log]} {
+        error "ngspice reported an error"
+    }
+    set found [regexp -all -inline -line {^count = (\S+)$} $log]
+    if {[llength $found] != 2} {
+        error "expected one count line, found [expr {[llength $found] / 2}]"
+    }
+    set count [lindex $found 1]
+    if {![string is double -strict $count] || $count < 0 || $count != round($count)} {
+        error "count '$count' is not a whole number"
+    }
+    return $count
+}
+
+# strict rise at every step and least-squares slope in counts per volt
+proc testmode::figures {levels counts} {
+    if {[llength $levels] != [llength $counts] || [llength $levels] < 2} {
+        error "need one count for each of at least two levels"
+    }
+    set monotonic 1
+    foreach previous [lrange $counts 0 end-1] next [lrange $counts 1 end] {
+        if {$next <= $previous} {set monotonic 0}
+    }
+    set n [llength $levels]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $levels y $counts {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    return [list $monotonic $slope]
+}
+
+proc testmode::main {} {
+    global env
+    variable levels
+    set root [pwd]
+    set header [file normalize $env(SIGNOFF_HEADER)]
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
+    set work [file normalize $env(SIGNOFF_DIR)]
+    set lines [split [string trimright [read_file [file join $root benches testmode.sp]]] \n]
+    set body [join [lrange $lines 1 end] \n]
+
+    set runs {}
+    foreach level $levels {
+        set folder [file join $work [format level_%03d [expr {round($level * 1000)}]]]
+        file delete -force $folder
+        file mkdir $folder
+        set deck [open [file join $folder deck.sp] w]
+        puts $deck "* testmode at vin = $level"
+        puts $deck ".include $header"
+        puts $deck ".include $netlist"
+        puts $deck ".include [file join $root spice woltam.spice]"
+        puts $deck $body
+        puts $deck ".param vin=$level"
+        puts $deck ".end"
+        close $deck
+        exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status.part; mv status.part status" &
+        lappend runs $level $folder
+    }
+
+    # the runs end by themselves; ngspice has no open-ended loop here
+    foreach {level folder} $runs {
+        while {![file exists [file join $folder status]]} {
+            after 1000
+        }
+    }
+
+    set counts {}
+    foreach {level folder} $runs {
+        set status [string trim [read_file [file join $folder status]]]
+        if {[catch {count_of [read_file [file join $folder run.log]] $status} count]} {
+            puts stderr "testmode: vin = $level: $count (see $folder/run.log)"
+            exit 1
+        }
+        puts [format "count_%03d = %d" [expr {round($level * 1000)}] [expr {int($count)}]]
+        lappend counts $count
+    }
+    lassign [figures $levels $counts] monotonic slope
+    puts "monotonic = $monotonic"
+    puts [format "slope = %.6g" $slope]
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {
+    testmode::main
+}

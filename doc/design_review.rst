@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was built, by reviewers who saw only the requirements and the plan.
+A second reading of the plan followed later. Each finding below is a failing case that was worked by hand. The
+last column names the test or run that now covers it, or the later work that will.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff_hot the rppd input resistor is 9 % low, and a V_X that tracks R_in or drifts by 25 mV pushes the
+       untrimmed code error past 20 % of full scale.
+     - blocks dc_code
+     - DC levels at 0.55, 0.65 and 0.75 V. V_X comes from a replica follower on a level made from a PMOS source
+       gate voltage less an NMOS gate voltage, never from IBIAS through an rppd and never from a supply divider.
+     - ``conv`` rows dc_code and dc_code_typical; ``vtc`` prints ``v_x`` at each corner.
+   * - D2
+     - With 0.2 % unit sigma the worst of 20 samples misses the array INL row about one time in four.
+     - blocks array_inl
+     - Long-L PMOS units near 500 um2 each, dummies at both row ends, one window line with identical drivers.
+     - ``fbarray`` bench, row array_inl with 20 fixed-seed samples.
+   * - D3
+     - At R_in = 83 kOhm the thermal noise of the V-to-I reaches 125 to 154 uV rms in 1 MHz.
+     - costs sndr margin
+     - Impedance scaled down to R_in = 33 kOhm, I_u = 10 uA, I_b1 = 2.5 uA.
+     - ``make noise`` (estimate from ``.noise``); the model's noise term comes later with the model.
+   * - D4
+     - A delay chain that passes the two window edges as opposite transitions stretches T_w by 80 to 145 ps.
+     - blocks model_agreement
+     - The window chain alternates inverters and delay cells in pairs, so either clock edge passes one rising
+       and one falling transition in every cell. Q_u is measured through the real window line.
+     - ``fbarray`` prints ``q_u_fc``; model_agreement comes with the model.
+   * - D5
+     - The whole-converter transient may cost several CPU-s a clock and pass the 30 minute run limit.
+     - blocks CI
+     - Runs timed first; one DC level a run; test-mode levels as parallel runs; charge-corrected means; only the
+       needed nodes saved.
+     - CPU time per clock in the README; ``conv`` and ``testmode`` have a 15 minute limit.
+   * - D6
+     - Start-up leaves V_i far from its operating point, which biases a mean taken right after reset.
+     - blocks dc_code_typical
+     - 32 clocks discarded after reset; the mean is charge corrected with V_i read at the end of P2.
+     - ``conv``.
+   * - D7
+     - Forcing the sorter output in test mode also forces CODE, so the count is the same at every level.
+     - blocks testmode rows
+     - Only the fb bus is forced; CODE stays the unforced count.
+     - ``testmode`` rows; ``tests/thermo.test.tcl`` checks the force gate by gate.
+   * - D8
+     - A test-mode preset below V_th folds the top levels at a fast crossing, and I_m in the readout bows the
+       count.
+     - blocks testmode rows
+     - The detector is auto-zeroed on V_i at the start of P1 and a fixed MIM step then lifts V_i above the
+       threshold. In P2 the I_m output is steered to a dummy node.
+     - ``testmode`` rows; crossing runs come before the corners close.
+   * - D9
+     - K follows 1/(C VDD), so the crossings move it outside 6.8 to 8.2.
+     - blocks range at crossings
+     - The ring is starved from a switched-MIM reference clocked by CLK.
+     - ``make gro`` prints K at tt, ss_cold and ff_hot; crossing runs come before the corners close.
+   * - D10
+     - With a full-scale input the oscillator could start while feedback units still source.
+     - costs margin at full scale
+     - The oscillator gate is crossed AND P2 AND NOT window.
+     - ``conv`` at 0.75 V; the agreement run at 0.85 V comes with the model.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The ring is never reset. 70 of the 128 power-up patterns hold three edges, which raise the loop gain above
+       the stability limit while the mean code still looks right.
+     - blocks sndr
+     - RST_N closes the oscillator gate and forces the ring to the one-edge pattern 0101010.
+     - ``gro`` prints ``edges_after_reset`` from a three-edge start.
+   * - R2
+     - At ss_cold the feedback code can arrive after the window opens, and a late unit loses part of its charge
+       at the unshaped input.
+     - blocks sndr
+     - The window opens about 0.3 ns after the last fb bit settles at tt, and both paths scale together.
+     - Project row fb_settled on ``conv``: a bit that changes within 0.2 ns before the window opens, or while it
+       is open, counts as a failure.
+   * - R3
+     - A reference that delivers C_ref (VDD - V_GS) a clock cannot hold K within 6.8 to 8.2 over process and
+       temperature.
+     - blocks testmode slope goals
+     - The mirror-side plate of C_ref starts and ends at the same V_GS while the other plate swings by VDD.
+     - ``make gro`` at three corners.

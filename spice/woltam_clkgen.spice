@@ -1,0 +1,32 @@
+* woltam_clkgen
+.subckt woltam_clkgen VDD VSS CLK CROSSED RST_N TEST CLKP SCLK WIN WINB EN PRE
+
+* clock input
+xclkin clkb CLK VDD VSS sg13g2_inv_2
+xclkp CLKP clkb VDD VSS sg13g2_inv_4
+
+* sampling clock, t_s after CLK fall
+xsdly sdly clkb VDD VSS sg13g2_dlygate4sd3_1
+xsbuf SCLK sdly VDD VSS sg13g2_buf_4
+
+* window line, t_f after each CLK edge
+* each inverter and delay cell pair passes one rising and one falling edge for either clock edge,
+* so both window edges see the same transitions and T_w stays at T/2
+xw1 w1 clkb VDD VSS sg13g2_inv_1
+xw2 w2 w1 VDD VSS sg13g2_dlygate4sd3_1
+xw3 w3 w2 VDD VSS sg13g2_inv_1
+xw4 w4 w3 VDD VSS sg13g2_dlygate4sd3_1
+xw5 w5 w4 VDD VSS sg13g2_inv_1
+xw6 w6 w5 VDD VSS sg13g2_dlygate4sd3_1
+xw7 w7 w6 VDD VSS sg13g2_inv_1
+xw8 w8 w7 VDD VSS sg13g2_dlygate4sd3_1
+xwb1 WINB w8 VDD VSS sg13g2_inv_2
+xwb2 WIN WINB VDD VSS sg13g2_inv_4
+
+* oscillator gate, closed while the window is open
+xen EN CROSSED CLKP WINB RST_N VDD VSS sg13g2_and4_1
+
+* test-mode preset, from CLK fall until the window opens
+xpre PRE TEST clkb WINB VDD VSS sg13g2_and3_1
+
+.ends
