@@ -31,17 +31,16 @@ ccode6 code6 0 5f
 
 .save v(level) v(supply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(clk) i(vdd)
 .save v(xdut.vi) v(xdut.win) v(xdut.fb0) v(xdut.fb1) v(xdut.fb2) v(xdut.fb3) v(xdut.fb4) v(xdut.fb5) v(xdut.fb6)
-* whole-converter runs use reltol 1e-3, which halves their cost; the codes they count are digital
-.option reltol=1e-3
-
-* the bias settles within 1 us of the supply ramp with the clock stopped, which saves simulation time;
-* the clock starts and reset ends there, 32 clocks are discarded, then 64 are measured
-.tran 0.2n 3415n
+* the bias settles within 1 us of the supply ramp with the clock stopped, which saves simulation time.
+* The clock starts and reset ends there, then 32 clocks are discarded and 32 are measured. The window is
+* 32 clocks rather than 64 to keep each run under 15 minutes, and the charge correction holds the error of
+* the shorter mean to a fraction of a code.
+.tran 0.2n 2615n
 
 .control
 run
 let period = 25n
-let clocks = 64
+let clocks = 32
 let qu = 0.0195
 let vin = v(level)[0]
 let vdd = v(supply)[length(v(supply)) - 1]

@@ -25,11 +25,9 @@ ccode5 code5 0 5f
 ccode6 code6 0 5f
 
 .save v(supply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-* whole-converter runs use reltol 1e-3, which halves their cost; the codes they count are digital
-.option reltol=1e-3
-
-* the bias settles within 1 us of the supply ramp with the clock stopped, which saves simulation time;
-* the clock starts and reset ends there, 32 clocks are discarded, then 64 are counted
+* the bias settles within 1 us of the supply ramp with the clock stopped, which saves simulation time.
+* The clock starts and reset ends there, then 32 clocks are discarded while the oscillator reference
+* settles, and 64 are counted.
 .tran 0.2n 3415n
 
 .control

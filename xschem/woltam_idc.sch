@@ -5,11 +5,63 @@ V {}
 S {}
 E {}
 T {integrator caps} -40 -120 0 0 0.3 0.3 {}
-T {c_i 4.2 pF with c_c 2.1 pF and c_s: q_u near 20 mV} -40 -90 0 0 0.2 0.2 {}
+T {c_i 4.2 pF with c_c 2.1 pF: q_u near 20 mV} -40 -90 0 0 0.2 0.2 {}
 T {ramp driver} -40 190 0 0 0.3 0.3 {}
 T {detector and test-mode auto-zero} -40 490 0 0 0.3 0.3 {}
 T {test-mode logic} -40 790 0 0 0.3 0.3 {}
 T {i_m steering} -40 1090 0 0 0.3 0.3 {}
+T {test-mode preset of v_i} 580 1090 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MZS l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=6.8p as=6.8p pd=40.68u ps=40.68u}
+C {lab_pin.sym} 620 1170 0 1 {name=l179 lab=VDD}
+C {lab_pin.sym} 580 1200 0 0 {name=l180 lab=PREB}
+C {lab_pin.sym} 620 1230 0 1 {name=l181 lab=NZP}
+C {lab_pin.sym} 620 1200 0 1 {name=l182 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MZP l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=6.8p as=6.8p pd=40.68u ps=40.68u}
+C {lab_pin.sym} 820 1170 0 1 {name=l183 lab=NZP}
+C {lab_pin.sym} 780 1200 0 0 {name=l184 lab=VI}
+C {lab_pin.sym} 820 1230 0 1 {name=l185 lab=VI}
+C {lab_pin.sym} 820 1200 0 1 {name=l186 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=MZN l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=3.4p as=3.4p pd=20.68u ps=20.68u}
+C {lab_pin.sym} 1020 1170 0 1 {name=l187 lab=VI}
+C {lab_pin.sym} 980 1200 0 0 {name=l188 lab=VI}
+C {lab_pin.sym} 1020 1230 0 1 {name=l189 lab=NZN}
+C {lab_pin.sym} 1020 1200 0 1 {name=l190 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MZE l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=3.4p as=3.4p pd=20.68u ps=20.68u}
+C {lab_pin.sym} 1220 1170 0 1 {name=l191 lab=NZN}
+C {lab_pin.sym} 1180 1200 0 0 {name=l192 lab=PRE}
+C {lab_pin.sym} 1220 1230 0 1 {name=l193 lab=VSS}
+C {lab_pin.sym} 1220 1200 0 1 {name=l194 lab=VSS}
+T {self-biased pair: under 1 ns on v_i, on only in pre} 580 1240 0 0 0.2 0.2 {}
+T {v_i has no charge balance in test mode. each preset pulls it back into range,} 580 1270 0 0 0.2 0.2 {}
+T {and the auto-zero makes the count independent of where it lands} 580 1295 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C7 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 1 {name=l13 lab=VI}
+C {lab_pin.sym} 600 30 0 1 {name=l14 lab=STEP}
+T {c_s: test-mode step near 60 mV} 580 40 0 0 0.2 0.2 {}
+T {step falls after the auto-zero opens and cancels the detector offset} 780 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MSTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.68p as=0.68p pd=4.68u ps=4.68u}
+C {lab_pin.sym} 820 870 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 780 900 0 0 {name=l114 lab=PREB}
+C {lab_pin.sym} 820 930 0 1 {name=l115 lab=STEP}
+C {lab_pin.sym} 820 900 0 1 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=MSTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 1020 870 0 1 {name=l117 lab=STEP}
+C {lab_pin.sym} 980 900 0 0 {name=l118 lab=PREB}
+C {lab_pin.sym} 1020 930 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 1020 900 0 1 {name=l120 lab=VSS}
+T {c_s load: the step falls over about 1 ns, after the auto-zero opens} 780 960 0 0 0.2 0.2 {}
 T {wire loads} -40 1390 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=VSS}
@@ -39,10 +91,6 @@ C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C6 model=cap_cmim w=26.4e-6 l=26.4e-6
 C {lab_pin.sym} 500 -30 0 1 {name=l11 lab=VI}
 C {lab_pin.sym} 500 30 0 1 {name=l12 lab=PL}
 T {c_c: plate swing about 0.4 V} 380 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C7 model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 1 {name=l13 lab=VI}
-C {lab_pin.sym} 600 30 0 1 {name=l14 lab=STEP}
-T {c_s: test-mode step near 50 mV} 580 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C8 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=VI}
 C {lab_pin.sym} 800 30 0 1 {name=l16 lab=DI}
@@ -223,35 +271,6 @@ C {lab_pin.sym} 620 870 0 1 {name=l109 lab=PREB}
 C {lab_pin.sym} 580 900 0 0 {name=l110 lab=PRE}
 C {lab_pin.sym} 620 930 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 620 900 0 1 {name=l112 lab=VSS}
-T {step = test and not pre} 780 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MN1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.68p as=0.68p pd=4.68u ps=4.68u}
-C {lab_pin.sym} 820 870 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 780 900 0 0 {name=l114 lab=TESTB}
-C {lab_pin.sym} 820 930 0 1 {name=l115 lab=NS1}
-C {lab_pin.sym} 820 900 0 1 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=MN2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.68p as=0.68p pd=4.68u ps=4.68u}
-C {lab_pin.sym} 1020 870 0 1 {name=l117 lab=NS1}
-C {lab_pin.sym} 980 900 0 0 {name=l118 lab=PRE}
-C {lab_pin.sym} 1020 930 0 1 {name=l119 lab=STEP}
-C {lab_pin.sym} 1020 900 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MN1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
-C {lab_pin.sym} 1220 870 0 1 {name=l121 lab=STEP}
-C {lab_pin.sym} 1180 900 0 0 {name=l122 lab=TESTB}
-C {lab_pin.sym} 1220 930 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 1220 900 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 900 0 0 {name=MN2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
-C {lab_pin.sym} 1420 870 0 1 {name=l125 lab=STEP}
-C {lab_pin.sym} 1380 900 0 0 {name=l126 lab=PRE}
-C {lab_pin.sym} 1420 930 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 1420 900 0 1 {name=l128 lab=VSS}
 T {tm2 = test and p2} 1580 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MNA1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
