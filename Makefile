@@ -29,10 +29,13 @@ signoff: netlists
 check: test signoff
 
 gro: netlists
-	@for corner in $(CORNERS); do signoff sim signoff/woltam.toml gro --corner $$corner | grep -E '^ *(k|i_ref_ua) *=' | sed "s/^/$$corner /"; done
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/woltam.toml gro --corner $$corner > build/gro_$$corner.log || exit 1; \
+		echo "$$corner $$(grep -oE '[ ,](k|i_ref_ua|edges_after_reset)=[^,]*' build/gro_$$corner.log | tr -d ',' | tr '\n' ' ')"; \
+	done
 
 noise: netlists
-	signoff sim signoff/woltam.toml noise --corner tt
+	signoff sim signoff/woltam.toml noise --corner tt | grep -oE 'vtoi_uvrms=[^,]*'
 
 clean:
 	rm -rf build

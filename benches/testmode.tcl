@@ -61,28 +61,35 @@ proc testmode::main {} {
     set lines [split [string trimright [read_file [file join $root benches testmode.sp]]] \n]
     set body [join [lrange $lines 1 end] \n]
 
+    # at most three levels run at once, so that the three corners share the machine with the other benches
     set runs {}
-    foreach level $levels {
-        set folder [file join $work [format level_%03d [expr {round($level * 1000)}]]]
-        file delete -force $folder
-        file mkdir $folder
-        set deck [open [file join $folder deck.sp] w]
-        puts $deck "* testmode at vin = $level"
-        puts $deck ".include $header"
-        puts $deck ".include $netlist"
-        puts $deck ".include [file join $root spice woltam.spice]"
-        puts $deck $body
-        puts $deck ".param vin=$level"
-        puts $deck ".end"
-        close $deck
-        exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status.part; mv status.part status" &
-        lappend runs $level $folder
-    }
-
-    # the runs end by themselves; ngspice has no open-ended loop here
-    foreach {level folder} $runs {
-        while {![file exists [file join $folder status]]} {
-            after 1000
+    set waiting $levels
+    set active 0
+    while {[llength $waiting] || $active} {
+        if {[llength $waiting] && $active < 3} {
+            set level [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            set folder [file join $work [format level_%03d [expr {round($level * 1000)}]]]
+            file delete -force $folder
+            file mkdir $folder
+            set deck [open [file join $folder deck.sp] w]
+            puts $deck "* testmode at vin = $level"
+            puts $deck ".include $header"
+            puts $deck ".include $netlist"
+            puts $deck ".include [file join $root spice woltam.spice]"
+            puts $deck $body
+            puts $deck ".param vin=$level"
+            puts $deck ".end"
+            close $deck
+            exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status.part; mv status.part status" &
+            lappend runs $level $folder
+            incr active
+            continue
+        }
+        after 1000
+        set active 0
+        foreach {level folder} $runs {
+            if {![file exists [file join $folder status]]} {incr active}
         }
     }
 

@@ -41,6 +41,16 @@ Detector threshold
    With equal-width long devices the detector tripped at 0.47 V, which left the unit sources too little
    headroom at the top of the V_i swing. A 2/1 PMOS against a 0.4/1 NMOS puts the trip at 0.54 V.
 
+Test mode
+   With the detector auto-zeroed but V_i itself left free, V_i gained about 50 mV a clock in test mode (four
+   units against I_m in P1 only) and ran up to 1 V, where the unit sources have no headroom. A self-biased pair,
+   switched on only during the preset pulse, now pulls V_i to about 0.6 V each clock.
+
+   The first test-mode step lifted V_i by 48 mV after the auto-zero. The four forced units already lift V_i
+   by 40 to 65 mV in P1, so V_i started P2 further above the threshold than the P2 ramp reaches, and the count
+   was zero at 0.45 and 0.85 V. The step now falls after the auto-zero opens, which cancels the detector's
+   offset of about 45 mV, and the count runs from 141 at 0.45 V to 184 at 0.85 V in 64 clocks at tt.
+
 Feedback array
 --------------
 
@@ -84,5 +94,11 @@ Simulation cost
 
 Forced time step
    The first whole-converter deck asked for a 20 ps print step, which ngspice also takes as its largest time
-   step, and cost about 6 CPU-s a clock. A 0.2 ns step gives 4.9 CPU-s a clock at tt, and reltol 1e-3 in the
-   whole-converter decks brings it to about 2.8. A 0.5 ns step was slower (more rejected steps).
+   step, and cost about 6 CPU-s a clock. A 0.2 ns step is faster. A 0.5 ns step was slower again, since more
+   steps were rejected.
+
+Loose tolerance
+   reltol 1e-3 in the whole-converter decks nearly halved their cost, but 5 of 9 conv runs then stopped with
+   "timestep too small" in a standard cell about 30 clocks in. The decks are back at the configuration's
+   reltol 1e-4, and the conv window was shortened from 64 to 32 measured clocks to keep each run under
+   15 minutes.

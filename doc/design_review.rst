@@ -60,8 +60,10 @@ First review
      - A test-mode preset below V_th folds the top levels at a fast crossing, and I_m in the readout bows the
        count.
      - blocks testmode rows
-     - The detector is auto-zeroed on V_i at the start of P1 and a fixed MIM step then lifts V_i above the
-       threshold. In P2 the I_m output is steered to a dummy node.
+     - At the start of P1 a switched self-biased pair presets V_i near the detector threshold, and the detector
+       is auto-zeroed on V_i through a MIM capacitor. A fixed MIM step then cancels the detector's offset, and
+       the four forced units lift V_i above the threshold for the rest of P1. In P2 the I_m output is steered
+       to a dummy node, so the count is linear in I_m.
      - ``testmode`` rows; crossing runs come before the corners close.
    * - D9
      - K follows 1/(C VDD), so the crossings move it outside 6.8 to 8.2.

@@ -21,7 +21,7 @@ foreach {level pipe log} $runs {
     close $handle
     set figures {}
     foreach name {mean_code code_error_pct power_uw fb_late} {
-        if {[regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+        if {[regexp "\[ ,\]$name=(\[^,\\s\]+)" $text -> value]} {
             lappend figures "$name $value"
         } else {
             lappend figures "$name missing"

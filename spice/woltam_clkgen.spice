@@ -20,7 +20,11 @@ xw5 w5 w4 VDD VSS sg13g2_inv_1
 xw6 w6 w5 VDD VSS sg13g2_dlygate4sd3_1
 xw7 w7 w6 VDD VSS sg13g2_inv_1
 xw8 w8 w7 VDD VSS sg13g2_dlygate4sd3_1
-xwb1 WINB w8 VDD VSS sg13g2_inv_2
+xw9 w9 w8 VDD VSS sg13g2_inv_1
+xw10 w10 w9 VDD VSS sg13g2_dlygate4sd1_1
+xw11 w11 w10 VDD VSS sg13g2_inv_1
+xw12 w12 w11 VDD VSS sg13g2_dlygate4sd1_1
+xwb1 WINB w12 VDD VSS sg13g2_inv_2
 xwb2 WIN WINB VDD VSS sg13g2_inv_4
 
 * oscillator gate, closed while the window is open

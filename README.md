@@ -21,22 +21,30 @@ VIN --[ vtoi: rppd, FVF ]--I_m--> V_i --[ idc: ramp, detector ]--crossed--> [ gr
 
 ## Results
 
-Figures from `signoff run signoff/woltam.toml` and `signoff sim` on the schematic netlists (xschem leaf cells,
-SPICE standard-cell blocks, all transistors). Nothing is extracted yet. Figures marked pending are on the
-pending list that CI prints (`signoff/pending`).
+Every figure below comes from the schematic netlists (xschem leaf cells and SPICE standard-cell blocks, all
+transistors, with estimated wire loads). Nothing is extracted yet. The whole-converter figures come from
+`signoff run signoff/woltam.toml` with the `conv` and `testmode` benches, one ngspice run for each corner and
+input level. Rows that are not met, or not built, stand in `signoff/pending`, which CI prints.
 
 | Figure | Specification | Result | Bench, corner, netlist |
 |---|---|---|---|
-| DC code error, 0.55 / 0.65 / 0.75 V | 5 % FS at tt | RESULTS_DC_TT | conv, tt, schematic |
-| DC code error, untrimmed | 25 % FS | RESULTS_DC | conv, three corners, schematic |
-| Supply power | 0.5 mW at tt | RESULTS_POWER | conv at 0.65 V, tt, schematic |
-| Test-mode count monotonic, 64 clocks | strict rise | RESULTS_TM | testmode, three corners, schematic |
-| Test-mode slope ratio to tt | 0.75 to 1.25 | RESULTS_SLOPE | testmode, schematic |
-| VTC INL | 0.3 % FS | RESULTS_VTC | vtc, three corners, schematic (the row is for the extracted core: pending) |
-| Feedback array INL, worst of 20 | 0.3 % FS | RESULTS_ARRAY | fbarray, tt, 20 samples, schematic (the row is for the extracted core: pending) |
-| FVF phase margin | 45 deg | RESULTS_PM | fvf, three corners, schematic |
-| SNDR, SFDR | 48 dB, 50 dB | pending | model, not built yet |
-| Model agreement | 1 % FS | pending | model, not built yet |
+| DC code error at 0.55 / 0.65 / 0.75 V | 5 % FS at tt | 2.94 / 2.89 / 2.59 % FS | conv, tt, schematic |
+| DC code error, untrimmed | 25 % FS | ss_cold 1.78 / 0.11 / 2.00, ff_hot 10.5 / 13.8 / 16.5 % FS | conv, schematic |
+| Supply power at 0.65 V | 0.5 mW at tt | 412 uW (VDD and the 10 uA IBIAS) | conv, tt, schematic |
+| Test-mode count over 0.45 to 0.85 V, 64 clocks | strict rise | tt 128 to 166, ff_hot 256 to 314; ss_cold 0 to 1, not monotonic (pending) | testmode, schematic |
+| Test-mode slope ratio to tt | 0.75 to 1.25 | ss_cold 0.02, ff_hot 1.46 (pending) | testmode, schematic |
+| VTC INL | 0.3 % FS | tt 0.023, ss_cold 0.117, ff_hot 0.240 % FS | vtc, schematic (the row is held to the extracted core, not drawn yet: pending) |
+| Feedback array INL, worst of 20 samples | 0.3 % FS | 0.162 % FS | fbarray, tt, 20 fixed seeds, schematic (extracted core pending) |
+| FVF phase margin | 45 deg | tt 84.9, ss_cold 84.1, ff_hot 86.1 deg | fvf, schematic |
+| V_X | 0.25 V +-25 mV | tt 0.251, ss_cold 0.222, ff_hot 0.269 V | vtc, schematic |
+| Oscillator K, steps in one P2 window | 6.8 to 8.2 | tt 7.5, ss_cold 5.6 (pending), ff_hot 7.6 | gro, schematic |
+| Input-referred noise of the V-to-I, 1 MHz | 100 uV rms | 98 uV rms, an estimate from `.noise` | noise, tt, schematic |
+| SNDR, SFDR | 48 dB, 50 dB | not built (pending) | model |
+| Model agreement | 1 % FS | not built (pending) | model and transistors |
+
+At tt every mean code reads about 0.07 above the nominal transfer u = 2.9 + 6.0 (V_IN - 0.65 V). The unit charge
+falls as V_i rises (125 fC at 0.55 V, 118 fC at 0.75 V, from the fbarray bench), and V_i sits near 0.6 V
+while the window is open.
 
 ## Use
 
@@ -52,7 +60,12 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Simulation cost
 
-RESULTS_CPU
+The whole converter has about 1,300 PSP devices. A 20-clock run on one thread took 107 CPU-s at tt (4.9 CPU-s a
+clock, supply at 1.2 V from the start) and 126 CPU-s at ss_cold (5.7 CPU-s a clock, supply ramped from zero,
+since an operating point at full supply fails there), both with gear integration, reltol 1e-4 and a 0.2 ns
+largest step. The conv bench therefore measures 32 clocks after 32 discarded ones, with the charge-corrected
+mean, and the test-mode bench counts 64 clocks after 32; each run stays under 15 minutes. A whole
+`signoff run` took 27 minutes on 8 cores; the time of the last CI run is in the closing line of `.ci/run`.
 
 ## Layout of the repository
 
