@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was built, by reviewers who saw only the requirements and the plan.
-A second reading of the plan followed later. Each finding below is a failing case that was worked by hand. The
-last column names the test or run that now covers it, or the later work that will.
+A second reading of the plan followed later. Each finding below is a failing case worked step by step through
+the plan, with nothing simulated. The last column names the test or run that now covers it, or the later work
+that will.
 
 First review
 ------------
@@ -23,7 +24,8 @@ First review
      - blocks dc_code
      - DC levels at 0.55, 0.65 and 0.75 V. V_X comes from a replica follower on a level made from a PMOS source
        gate voltage less an NMOS gate voltage, never from IBIAS through an rppd and never from a supply divider.
-     - ``conv`` rows dc_code and dc_code_typical; ``vtc`` prints ``v_x`` at each corner.
+     - ``conv`` rows dc_code and dc_code_typical; ``vtc`` prints ``v_x`` at each corner (0.251, 0.222 and
+       0.269 V at tt, ss_cold and ff_hot, so ss_cold is 3 mV past the budget while dc_code holds).
    * - D2
      - With 0.2 % unit sigma the worst of 20 samples misses the array INL row about one time in four.
      - blocks array_inl
@@ -33,7 +35,8 @@ First review
      - At R_in = 83 kOhm the thermal noise of the V-to-I reaches 125 to 154 uV rms in 1 MHz.
      - costs sndr margin
      - Impedance scaled down to R_in = 33 kOhm, I_u = 10 uA, I_b1 = 2.5 uA.
-     - ``make noise`` (estimate from ``.noise``); the model's noise term comes later with the model.
+     - ``make noise``: 98 uV rms for the V-to-I and its bias, an estimate from ``.noise``. The units' noise
+       and the model's noise term come later with the model.
    * - D4
      - A delay chain that passes the two window edges as opposite transitions stretches T_w by 80 to 145 ps.
      - blocks model_agreement
@@ -69,7 +72,8 @@ First review
      - K follows 1/(C VDD), so the crossings move it outside 6.8 to 8.2.
      - blocks range at crossings
      - The ring is starved from a switched-MIM reference clocked by CLK.
-     - ``make gro`` prints K at tt, ss_cold and ff_hot; crossing runs come before the corners close.
+     - Project row gro_k on the ``gro`` bench at every corner (``make gro`` prints it): 7.5 at tt, 7.6 at
+       ff_hot, 5.6 at ss_cold, which is pending. Crossing runs come before the corners close.
    * - D10
      - With a full-scale input the oscillator could start while feedback units still source.
      - costs margin at full scale
@@ -93,12 +97,16 @@ Second review
        the stability limit while the mean code still looks right.
      - blocks sndr
      - RST_N closes the oscillator gate and forces the ring to the one-edge pattern 0101010.
-     - ``gro`` prints ``edges_after_reset`` from a three-edge start.
+     - Project row ring_reset on the ``gro`` bench: one edge after reset from a three-edge start, at every
+       corner. No whole-converter run from a three-edge start was added, to keep CI within its time.
    * - R2
      - At ss_cold the feedback code can arrive after the window opens, and a late unit loses part of its charge
        at the unshaped input.
      - blocks sndr
-     - The window opens about 0.3 ns after the last fb bit settles at tt, and both paths scale together.
+     - The sorter became one gate a layer and the window line gained one more inverter and delay-cell group.
+       In a digital stimulus the fb bus settles 1.22 ns after CLK fall and the window opens at 1.92 ns at tt
+       (1.84 and 2.62 ns at ss_cold). With the shorter line, conv at ss_cold had found 1 and 2 late bits at
+       0.55 and 0.65 V.
      - Project row fb_settled on ``conv``: a bit that changes within 0.2 ns before the window opens, or while it
        is open, counts as a failure.
    * - R3
@@ -106,4 +114,5 @@ Second review
        temperature.
      - blocks testmode slope goals
      - The mirror-side plate of C_ref starts and ends at the same V_GS while the other plate swings by VDD.
-     - ``make gro`` at three corners.
+     - Project row gro_k. K no longer follows VDD, but ss_cold still reads 5.6 (pending), since the starved
+       inverter conducts fully only past mid-rail at 1.08 V and -40 C.

@@ -40,19 +40,25 @@ proc thermo_eval {gates inputs} {
     return [array get net]
 }
 
+# net values of one toggle pattern, and its count of ones
+proc thermo_inputs {pattern test} {
+    set inputs [list TEST $test]
+    set ones 0
+    for {set k 0} {$k < 7} {incr k} {
+        set bit [expr {($pattern >> $k) & 1}]
+        lappend inputs T$k $bit
+        incr ones $bit
+    }
+    return [list $inputs $ones]
+}
+
 set thermo_netlist [file join $::project spice woltam_thermo.spice]
 
 test thermo-1 {every toggle pattern gives the thermometer of its count} -body {
     set gates [thermo_gates $thermo_netlist]
     set wrong {}
     for {set pattern 0} {$pattern < 128} {incr pattern} {
-        set inputs [list TEST 0]
-        set ones 0
-        for {set k 0} {$k < 7} {incr k} {
-            set bit [expr {($pattern >> $k) & 1}]
-            lappend inputs T$k $bit
-            incr ones $bit
-        }
+        lassign [thermo_inputs $pattern 0] inputs ones
         array set net [thermo_eval $gates $inputs]
         for {set k 0} {$k < 7} {incr k} {
             if {$net(CODE$k) != ($ones > $k) || $net(FB$k) != $net(CODE$k)} {lappend wrong $pattern}
@@ -65,13 +71,7 @@ test thermo-2 {test mode forces four units on fb and leaves CODE unforced} -body
     set gates [thermo_gates $thermo_netlist]
     set wrong {}
     foreach pattern {0 1 3 7 15 31 63 127 85 42} {
-        set inputs [list TEST 1]
-        set ones 0
-        for {set k 0} {$k < 7} {incr k} {
-            set bit [expr {($pattern >> $k) & 1}]
-            lappend inputs T$k $bit
-            incr ones $bit
-        }
+        lassign [thermo_inputs $pattern 1] inputs ones
         array set net [thermo_eval $gates $inputs]
         for {set k 0} {$k < 7} {incr k} {
             if {$net(FB$k) != ($k < 4) || $net(CODE$k) != ($ones > $k)} {lappend wrong $pattern}

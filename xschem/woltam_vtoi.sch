@@ -126,5 +126,5 @@ C {lab_pin.sym} 600 330 0 1 {name=l58 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=CB model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -530 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 0 -470 0 1 {name=l60 lab=IB1}
-T {8p to vdd: filters i_b1 noise, holds vsg on supply steps} 20 -450 0 0 0.2 0.2 {}
+T {2p to vdd: holds vsg on supply steps, and i_m settles within 1 us of power-up} 20 -450 0 0 0.2 0.2 {}
 T {wire load estimates} -200 360 0 0 0.2 0.2 {}
