@@ -26,16 +26,16 @@ ccode6 code6 0 5f
 
 .save v(supply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 * the bias settles within 1 us of the supply ramp with the clock stopped, which saves simulation time.
-* The clock starts and reset ends there, then 32 clocks are discarded while the oscillator reference
-* settles, and 64 are counted.
-.tran 0.2n 3415n
+* The clock starts and reset ends there, then 24 clocks are discarded while the oscillator reference
+* settles to about 2 %, and 64 are counted.
+.tran 0.2n 3215n
 
 .control
 run
 let period = 25n
 let vdd = v(supply)[length(v(supply)) - 1]
 let half = vdd/2
-let start = 1u + 32*period + period/2
+let start = 1u + 24*period + period/2
 let n = 0
 let count = 0
 while n < 64

@@ -61,12 +61,12 @@ proc testmode::main {} {
     set lines [split [string trimright [read_file [file join $root benches testmode.sp]]] \n]
     set body [join [lrange $lines 1 end] \n]
 
-    # at most three levels run at once, so that the three corners share the machine with the other benches
+    # the five levels run at once
     set runs {}
     set waiting $levels
     set active 0
     while {[llength $waiting] || $active} {
-        if {[llength $waiting] && $active < 3} {
+        if {[llength $waiting]} {
             set level [lindex $waiting 0]
             set waiting [lrange $waiting 1 end]
             set folder [file join $work [format level_%03d [expr {round($level * 1000)}]]]

@@ -97,6 +97,14 @@ Forced time step
    step, and cost about 6 CPU-s a clock. A 0.2 ns step is faster. A 0.5 ns step was slower again, since more
    steps were rejected.
 
+Stock ngspice in CI
+   The development machines run a faster ngspice 45 build, and all early timing came from it. CI runs the
+   stock build, which took more than three times as long on the same deck, so conv runs reached 15 minutes and
+   were stopped. The conv discard was cut from 32 to 16 clocks, since the mean rests on charge balance and does
+   not wait for the oscillator reference, the test-mode discard from 32 to 24, and the bench limits were raised.
+   The five test-mode levels of each corner run at once. Runs still exceed the 15 minutes aimed for (see the
+   README).
+
 Loose tolerance
    reltol 1e-3 in the whole-converter decks nearly halved their cost, but 5 of 9 conv runs then stopped with
    "timestep too small" in a standard cell about 30 clocks in. The decks are back at the configuration's

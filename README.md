@@ -63,9 +63,15 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 The whole converter has about 1,300 PSP devices. A 20-clock run on one thread took 107 CPU-s at tt (4.9 CPU-s a
 clock, supply at 1.2 V from the start) and 126 CPU-s at ss_cold (5.7 CPU-s a clock, supply ramped from zero,
 since an operating point at full supply fails there), both with gear integration, reltol 1e-4 and a 0.2 ns
-largest step. The conv bench therefore measures 32 clocks after 32 discarded ones, with the charge-corrected
-mean, and the test-mode bench counts 64 clocks after 32; each run stays under 15 minutes. A whole
-`signoff run` took 27 minutes on 8 cores; the time of the last CI run is in the closing line of `.ci/run`.
+largest step. These times were taken with the faster ngspice 45 build of the development machines. CI runs
+the stock ngspice 45 build, which took more than three times as long on the same deck (50 s against over
+150 s for 12 clocks after the 1 us start), so a CI clock costs about 15 CPU-s.
+
+The conv bench discards 16 clocks after reset and measures 32 with the charge-corrected mean, and the
+test-mode bench discards 24 clocks, while the oscillator reference settles, and counts 64. With the stock
+build a conv run took about 15 minutes on a core of its own, and a test-mode run of 88 clocks is expected to
+take about 27, both over the 15 minutes aimed for. A whole `signoff run` is expected to take about 80 minutes
+on 8 cores rather than 30. The time of each CI run is printed in the closing line of `.ci/run`.
 
 ## Layout of the repository
 
