@@ -32,11 +32,11 @@ ccode6 code6 0 5f
 .save v(level) v(supply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(clk) i(vdd)
 .save v(xdut.vi) v(xdut.win) v(xdut.fb0) v(xdut.fb1) v(xdut.fb2) v(xdut.fb3) v(xdut.fb4) v(xdut.fb5) v(xdut.fb6)
 * the bias settles within 1 us of the supply ramp with the clock stopped, which saves simulation time.
-* The clock starts and reset ends there, then 16 clocks are discarded and 32 are measured. The loop reaches
-* its operating point within about ten clocks, and the mean rests on charge balance, which holds while the
-* oscillator reference is still settling. The window is 32 clocks rather than 64 to bound the run time, and
-* the charge correction holds the error of the shorter mean to a fraction of a code.
-.tran 0.2n 2215n
+* The clock starts and reset ends there, then 32 clocks are discarded and 32 are measured. A 16-clock discard
+* left the mean at 0.55 V 0.07 codes higher, since V_i had not yet settled. The window is 32 clocks rather
+* than 64 to bound the run time, and the charge correction holds the error of the shorter mean to a fraction
+* of a code.
+.tran 0.2n 2615n
 
 .control
 run
@@ -46,7 +46,7 @@ let qu = 0.0195
 let vin = v(level)[0]
 let vdd = v(supply)[length(v(supply)) - 1]
 let half = vdd/2
-let start = 1u + 16*period + period/2
+let start = 1u + 32*period + period/2
 let n = 0
 let ysum = 0
 let fb_late = 0

@@ -100,10 +100,14 @@ Forced time step
 Stock ngspice in CI
    The development machines run a faster ngspice 45 build, and all early timing came from it. CI runs the
    stock build, which took more than three times as long on the same deck, so conv runs reached 15 minutes and
-   were stopped. The conv discard was cut from 32 to 16 clocks, since the mean rests on charge balance and does
-   not wait for the oscillator reference, the test-mode discard from 32 to 24, and the bench limits were raised.
-   The five test-mode levels of each corner run at once. Runs still exceed the 15 minutes aimed for (see the
+   were stopped. The bench limits were raised, the test-mode discard was cut from 32 to 24 clocks, and the
+   five test-mode levels of each corner run at once. Runs still exceed the 15 minutes aimed for (see the
    README).
+
+Short conv discard
+   With 16 clocks discarded instead of 32, conv at tt and 0.55 V read 2.442 against 2.371 before, an error of
+   5.9 % of full scale, because V_i had not settled when the window began and the charge correction uses a
+   fixed q_u. The discard is back at 32 clocks.
 
 Loose tolerance
    reltol 1e-3 in the whole-converter decks nearly halved their cost, but 5 of 9 conv runs then stopped with
