@@ -22,9 +22,12 @@ VIN --[ vtoi: rppd, FVF ]--I_m--> V_i --[ idc: ramp, detector ]--crossed--> [ gr
 ## Results
 
 Every figure below comes from the schematic netlists (xschem leaf cells and SPICE standard-cell blocks, all
-transistors, with estimated wire loads). Nothing is extracted yet. The whole-converter figures come from
-`signoff run signoff/woltam.toml` with the `conv` and `testmode` benches, one ngspice run for each corner and
-input level. Rows that are not met, or not built, stand in `signoff/pending`, which CI prints.
+transistors, with estimated wire loads). Nothing is extracted yet. The whole-converter figures come from a
+whole `signoff run signoff/woltam.toml` with the `conv` and `testmode` benches, one ngspice run for each corner
+and input level, made before the window line gained its last delay group (the window then opened 1.64 ns after
+CLK fall, now 1.92 ns) and with 32 test-mode discard clocks (now 24). conv at ss_cold was run again after the
+window moved: 1.77 and 0.19 % FS at 0.55 and 0.65 V, with no late feedback bit. Rows that are not met, or not
+built, stand in `signoff/pending`, which CI prints.
 
 | Figure | Specification | Result | Bench, corner, netlist |
 |---|---|---|---|
