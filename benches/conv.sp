@@ -33,9 +33,8 @@ ccode6 code6 0 5f
 .save v(xdut.vi) v(xdut.win) v(xdut.fb0) v(xdut.fb1) v(xdut.fb2) v(xdut.fb3) v(xdut.fb4) v(xdut.fb5) v(xdut.fb6)
 * the bias settles within 1 us of the supply ramp with the clock stopped, which saves simulation time.
 * The clock starts and reset ends there, then 32 clocks are discarded and 32 are measured. A 16-clock discard
-* left the mean at 0.55 V 0.07 codes higher, since V_i had not yet settled. The window is 32 clocks rather
-* than 64 to bound the run time, and the charge correction holds the error of the shorter mean to a fraction
-* of a code.
+* read 0.07 to 0.10 codes high at tt. The window is 32 clocks rather than 64 to bound the run time, and the
+* charge correction holds the error of the shorter mean to a fraction of a code.
 .tran 0.2n 2615n
 
 .control

@@ -105,9 +105,10 @@ Stock ngspice in CI
    README).
 
 Short conv discard
-   With 16 clocks discarded instead of 32, conv at tt and 0.55 V read 2.442 against 2.371 before, an error of
-   5.9 % of full scale, because V_i had not settled when the window began and the charge correction uses a
-   fixed q_u. The discard is back at 32 clocks.
+   With 16 clocks discarded instead of 32, every conv level at tt read 0.07 to 0.10 codes higher (2.442 at
+   0.55 V, an error of 5.9 % of full scale). The cause was not isolated. A V_i that has not settled when the
+   window begins, together with the fixed q_u of the charge correction, is the suspect. The discard is back at
+   32 clocks, which gives 2.93 % FS at 0.55 V with the present window.
 
 Loose tolerance
    reltol 1e-3 in the whole-converter decks nearly halved their cost, but 5 of 9 conv runs then stopped with
