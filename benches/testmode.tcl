@@ -63,33 +63,25 @@ proc testmode::main {} {
 
     # the five levels run at once
     set runs {}
-    set waiting $levels
-    set active 0
-    while {[llength $waiting] || $active} {
-        if {[llength $waiting]} {
-            set level [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            set folder [file join $work [format level_%03d [expr {round($level * 1000)}]]]
-            file delete -force $folder
-            file mkdir $folder
-            set deck [open [file join $folder deck.sp] w]
-            puts $deck "* testmode at vin = $level"
-            puts $deck ".include $header"
-            puts $deck ".include $netlist"
-            puts $deck ".include [file join $root spice woltam.spice]"
-            puts $deck $body
-            puts $deck ".param vin=$level"
-            puts $deck ".end"
-            close $deck
-            exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status.part; mv status.part status" &
-            lappend runs $level $folder
-            incr active
-            continue
-        }
-        after 1000
-        set active 0
-        foreach {level folder} $runs {
-            if {![file exists [file join $folder status]]} {incr active}
+    foreach level $levels {
+        set folder [file join $work [format level_%03d [expr {round($level * 1000)}]]]
+        file delete -force $folder
+        file mkdir $folder
+        set deck [open [file join $folder deck.sp] w]
+        puts $deck "* testmode at vin = $level"
+        puts $deck ".include $header"
+        puts $deck ".include $netlist"
+        puts $deck ".include [file join $root spice woltam.spice]"
+        puts $deck $body
+        puts $deck ".param vin=$level"
+        puts $deck ".end"
+        close $deck
+        exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status.part; mv status.part status" &
+        lappend runs $level $folder
+    }
+    foreach {level folder} $runs {
+        while {![file exists [file join $folder status]]} {
+            after 1000
         }
     }
 
