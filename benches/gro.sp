@@ -50,7 +50,7 @@ xdut3 vdd3 0 en3 clk rst3_n ph3_0 ph3_1 ph3_2 ph3_3 ph3_4 ph3_5 ph3_6 woltam_gro
 .save @n.xdut1.xmmaster.nsg13_lv_nmos[ids] v(vdd1)
 
 .control
-tran 20p 1010n
+tran 0.1n 1010n
 let half = v(vdd1)[0]/2
 
 * ring phase 0 to 13 at mid p1 of each clock, steps as its unwrapped advance

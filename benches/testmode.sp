@@ -7,10 +7,10 @@ vsrc src 0 {vin}
 rsrc src vin 50
 csrc vin 0 2p
 
-vclk clkr 0 pulse(0 {vdd} 1u 100p 100p 12.4n 25n)
+vclk clkr 0 pulse(0 {vdd} 0.6u 100p 100p 12.4n 25n)
 xclkbuf clkb clkr vdd 0 sg13g2_buf_2
 rclk clkb clk 50
-vrst rstr 0 pwl(0 0 1u 0 1.0001u {vdd})
+vrst rstr 0 pwl(0 0 0.6u 0 0.6001u {vdd})
 xrstbuf rst_n rstr vdd 0 sg13g2_buf_1
 xtestbuf test vdd vdd 0 sg13g2_buf_1
 
@@ -25,17 +25,17 @@ ccode5 code5 0 5f
 ccode6 code6 0 5f
 
 .save v(supply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-* the bias settles within 1 us of the supply ramp with the clock stopped, which saves simulation time.
-* The clock starts and reset ends there, then 24 clocks are discarded while the oscillator reference
-* settles to about 2 %, and 64 are counted.
-.tran 0.2n 3215n
+* the clock stays stopped for the first 0.6 us of the supply ramp, which saves simulation time. The clock
+* starts and reset ends there, then 16 clocks are discarded and 64 are counted. By then I_m has settled within
+* 0.1 %, and the oscillator reference is within a few percent, which moves every level alike.
+.tran 0.2n 2615n
 
 .control
 run
 let period = 25n
 let vdd = v(supply)[length(v(supply)) - 1]
 let half = vdd/2
-let start = 1u + 24*period + period/2
+let start = 0.6u + 16*period + period/2
 let n = 0
 let count = 0
 while n < 64

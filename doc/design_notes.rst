@@ -100,9 +100,10 @@ Forced time step
 Stock ngspice in CI
    The development machines run a faster ngspice 45 build, and all early timing came from it. CI runs the
    stock build, which took more than three times as long on the same deck, so conv runs reached 15 minutes and
-   were stopped. The bench limits were raised, the test-mode discard was cut from 32 to 24 clocks, and the
-   five test-mode levels of each corner run at once. Runs still exceed the 15 minutes aimed for (see the
-   README).
+   were stopped. The bench limits were raised, the test-mode bench starts its clock after 0.6 us instead of
+   1 us and discards 16 clocks instead of 32, the five test-mode levels of each corner run at once, and the
+   gro bench takes a 0.1 ns largest step instead of 20 ps (K, hold ratio and reset edges unchanged at tt).
+   Runs still exceed the 15 minutes aimed for (see the README).
 
 Short conv discard
    With 16 clocks discarded instead of 32, every conv level at tt read 0.07 to 0.10 codes higher (2.442 at

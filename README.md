@@ -70,12 +70,12 @@ largest step. These times were taken with the faster ngspice 45 build of the dev
 the stock ngspice 45 build, which took more than three times as long on the same deck (50 s against over
 150 s for 12 clocks after the 1 us start), so a CI clock costs about 15 CPU-s.
 
-The conv bench discards 32 clocks after reset and measures 32 with the charge-corrected mean, and the
-test-mode bench discards 24 clocks, while the oscillator reference settles, and counts 64. With the stock
-build a 48-clock conv run took about 15 minutes on a core of its own, so a 64-clock run takes about 20, and a
-test-mode run of 88 clocks about 27, all over the 15 minutes aimed for. A whole `signoff run` is expected to
-take about 90 minutes on 8 cores rather than 30. The time of each CI run is printed in the closing line of
-`.ci/run`.
+The conv bench discards 32 clocks after reset and measures 32 with the charge-corrected mean. The test-mode
+bench starts its clock 0.6 us into the supply ramp, discards 16 clocks and counts 64. With the stock build a
+48-clock conv run took about 15 minutes at tt on a core of its own and over 23 minutes at ss_cold, so the
+64-clock conv runs and the 80-clock test-mode runs take 20 to 40 minutes, over the 15 minutes aimed for. A
+whole `signoff run` is expected to take 80 to 100 minutes on 8 cores rather than 30. The time of each CI run
+is printed in the closing line of `.ci/run`.
 
 ## Layout of the repository
 
