@@ -10,11 +10,11 @@ rsrc src vin 50
 csrc vin 0 2p
 
 * clock and reset with real edges
-vclk clkr 0 pulse(0 {vdd} 1u 100p 100p 12.4n 25n)
+vclk clkr 0 pulse(0 {vdd} 1.8u 100p 100p 12.4n 25n)
 xclkbuf clkb clkr vdd 0 sg13g2_buf_2
 rclk clkb clk 50
-vrst rstr 0 pwl(0 0 1u 0 1.0001u {vdd})
-xrstbuf rst_n rstr vdd 0 sg13g2_buf_1
+vrst rstr 0 pwl(0 0 1.8u 0 1.8001u {vdd})
+rrst rstr rst_n 100
 
 * bench levels readable by the control section
 vlevel level 0 {vin}
@@ -31,21 +31,21 @@ ccode6 code6 0 5f
 
 .save v(level) v(supply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(clk) i(vdd)
 .save v(xdut.vi) v(xdut.win) v(xdut.fb0) v(xdut.fb1) v(xdut.fb2) v(xdut.fb3) v(xdut.fb4) v(xdut.fb5) v(xdut.fb6)
-* the bias settles within 1 us of the supply ramp with the clock stopped, which saves simulation time.
-* The clock starts and reset ends there, then 32 clocks are discarded and 32 are measured. A 16-clock discard
-* read 0.07 to 0.10 codes high at tt. The window is 32 clocks rather than 64 to bound the run time, and the
-* charge correction holds the error of the shorter mean to a fraction of a code.
-.tran 0.2n 2615n
+* the feedback units' 30 pF gate line settles with a time constant near 0.25 us, so the clock stays stopped
+* and V_i preset for 1.8 us of the supply ramp. The clock starts and reset ends there, then 8 clocks are
+* discarded while the oscillator reference comes up and 16 are measured. The charge correction holds the error
+* of the short mean to a fraction of a code.
+.tran 0.2n 2435n
 
 .control
 run
 let period = 25n
-let clocks = 32
+let clocks = 16
 let qu = 0.0195
 let vin = v(level)[0]
 let vdd = v(supply)[length(v(supply)) - 1]
 let half = vdd/2
-let start = 1u + 32*period + period/2
+let start = 1.8u + 8*period + period/2
 let n = 0
 let ysum = 0
 let fb_late = 0

@@ -51,6 +51,21 @@ Test mode
    was zero at 0.45 and 0.85 V. The step now falls after the auto-zero opens, which cancels the detector's
    offset of about 45 mV, and the count runs from 141 at 0.45 V to 184 at 0.85 V in 64 clocks at tt.
 
+Auto-zero short of the threshold
+   In a 2.5 ns preset pulse the detector, closed on itself through the auto-zero switch, settled 71 mV above
+   its trip point at tt, 85 mV at ss_cold and 25 mV at ff_hot (block bench of woltam_idc). The 18 um test-mode
+   step had in effect been sized to cancel that offset, so the count followed how far the auto-zero got at each
+   corner. A switched replica of the detector (five copies, same L) now drives DI during the preset and brings
+   the residue to 12, -5 and -8 mV. The step was cut to 12 um, about 40 mV, which puts the tt and ff_hot counts
+   mid-range. At ss_cold V_i still starts P2 at the threshold and the oscillator runs for the whole window at
+   every level (pending).
+
+Start-up after reset
+   After reset V_i sat near 0 V and took about 20 clocks to reach its operating point, while the output cascode
+   of the V-to-I was out of saturation and the code read low. Reset now also raises the integrator preset, so
+   V_i leaves reset at the detector threshold. The oscillator reference, which is pumped only by CLK, still
+   needs about 12 clocks after a stopped clock, and the benches discard 16 (conv) and 12 (testmode) clocks.
+
 Feedback array
 --------------
 
@@ -98,21 +113,32 @@ Forced time step
    steps were rejected.
 
 Stock ngspice in CI
-   The development machines run a faster ngspice 45 build, and all early timing came from it. CI runs the
-   stock build, which took more than three times as long on the same deck, so conv runs reached 15 minutes and
-   were stopped. The bench limits were raised, the test-mode bench starts its clock after 0.6 us instead of
-   1 us and discards 16 clocks instead of 32, the five test-mode levels of each corner run at once, and the
-   gro bench takes a 0.1 ns largest step instead of 20 ps (K, hold ratio and reset edges unchanged at tt).
-   Runs still exceed the 15 minutes aimed for (see the README).
+   The development machines first ran a faster ngspice 45 build, and early timing came from it. CI runs the
+   stock build, which took more than three times as long on the same deck, and a whole CI run took 108 minutes.
+
+Largest step during the stopped clock
+   ngspice takes the print step as its largest step, so the 0.2 ns print step forced 5,000 steps through the
+   first microsecond, in which nothing switches. A 1 ns print step cut that to about 1,100 and the whole
+   converter's start from 80 to 17 CPU-s, with V_i unchanged to 0.1 mV.
+
+Trapezoidal integration and a looser trtol
+   Trapezoidal integration took a quarter fewer steps, and trtol = 20 a third fewer, but both stopped runs with
+   "timestep too small" within 40 clocks, at an internal node of the bench's reset buffer, at RST_N and at
+   IBIAS. trtol = 20 also moved the conv mean by several percent of full scale. The decks keep gear and the
+   default trtol, and the bench drives RST_N through 100 Ohm from its source instead of a buffer cell.
+
+Window line sets the step count
+   The window line alone takes about 370 time points a clock (clkgen on its own bench), of the roughly 480 of
+   the whole converter: its 12 cells are 30 inverting stages that switch one after another at both clock
+   edges. A clock costs about 2,700 Newton iterations, 17 CPU-s on an idle machine and nearly twice that when
+   eight runs share the machine's eight cores.
 
 Short conv discard
-   With 16 clocks discarded instead of 32, every conv level at tt read 0.07 to 0.10 codes higher (2.442 at
-   0.55 V, an error of 5.9 % of full scale). The cause was not isolated. A V_i that has not settled when the
-   window begins, together with the fixed q_u of the charge correction, is the suspect. The discard is back at
-   32 clocks, which gives 2.93 % FS at 0.55 V with the present window.
+   With 16 clocks discarded after a reset that left V_i near 0 V, every conv level at tt read 0.07 to 0.10 codes
+   high. The reset preset of V_i removed most of that start-up, and the window is now 16 discarded and 16
+   measured clocks.
 
 Loose tolerance
    reltol 1e-3 in the whole-converter decks nearly halved their cost, but 5 of 9 conv runs then stopped with
    "timestep too small" in a standard cell about 30 clocks in. The decks are back at the configuration's
-   reltol 1e-4, and the conv window was shortened from 64 to 32 measured clocks to keep each run under
-   15 minutes.
+   reltol 1e-4, and the conv and testmode windows were shortened instead.

@@ -47,12 +47,15 @@ First review
      - The whole-converter transient may cost several CPU-s a clock and pass the 30 minute run limit.
      - blocks CI
      - Runs timed first; one DC level a run; test-mode levels as parallel runs; charge-corrected means; only the
-       needed nodes saved.
-     - CPU time per clock in the README; ``conv`` and ``testmode`` have a 15 minute limit.
+       needed nodes saved; the bias settles with the clock stopped; 16 measured clocks in each run.
+     - CPU time per clock and CI wall time in the README. A clock costs about 17 CPU-s with the stock ngspice,
+       mostly through the window line's 30 stages, so CI takes longer than 30 minutes (see the README).
    * - D6
      - Start-up leaves V_i far from its operating point, which biases a mean taken right after reset.
      - blocks dc_code_typical
-     - 32 clocks discarded after reset; the mean is charge corrected with V_i read at the end of P2.
+     - Reset presets V_i to the detector threshold. The clock stays stopped for 1.8 us while the feedback
+       units' gate line settles, then 8 clocks are discarded; the mean is charge corrected with V_i read at the
+       end of P2.
      - ``conv``.
    * - D7
      - Forcing the sorter output in test mode also forces CODE, so the count is the same at every level.
@@ -64,9 +67,10 @@ First review
        count.
      - blocks testmode rows
      - At the start of P1 a switched self-biased pair presets V_i near the detector threshold, and the detector
-       is auto-zeroed on V_i through a MIM capacitor. A fixed MIM step then cancels the detector's offset, and
-       the four forced units lift V_i above the threshold for the rest of P1. In P2 the I_m output is steered
-       to a dummy node, so the count is linear in I_m.
+       is auto-zeroed on V_i through a MIM capacitor, driven by a switched five-copy replica so that it settles
+       within the preset pulse. A fixed MIM step then centres the P1 excursion, and the four forced units lift
+       V_i above the threshold for the rest of P1. In P2 the I_m output is steered to a dummy node, so the count
+       is linear in I_m.
      - ``testmode`` rows; crossing runs come before the corners close.
    * - D9
      - K follows 1/(C VDD), so the crossings move it outside 6.8 to 8.2.

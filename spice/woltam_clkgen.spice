@@ -30,7 +30,9 @@ xwb2 WIN WINB VDD VSS sg13g2_inv_4
 * oscillator gate, closed while the window is open
 xen EN CROSSED CLKP WINB RST_N VDD VSS sg13g2_and4_1
 
-* test-mode preset, from CLK fall until the window opens
-xpre PRE TEST clkb WINB VDD VSS sg13g2_and3_1
+* integrator preset: in test mode from CLK fall until the window opens, and throughout reset
+* so that the loop leaves reset with V_i at the detector threshold
+xpren pren TEST clkb WINB VDD VSS sg13g2_nand3_1
+xpre PRE pren RST_N VDD VSS sg13g2_nand2_1
 
 .ends

@@ -42,11 +42,11 @@ C {lab_pin.sym} 1220 1200 0 1 {name=l194 lab=VSS}
 T {self-biased pair: under 1 ns on v_i, on only in pre} 580 1240 0 0 0.2 0.2 {}
 T {v_i has no charge balance in test mode. each preset pulls it back into range,} 580 1270 0 0 0.2 0.2 {}
 T {and the auto-zero makes the count independent of where it lands} 580 1295 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C7 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C7 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l13 lab=VI}
 C {lab_pin.sym} 600 30 0 1 {name=l14 lab=STEP}
-T {c_s: test-mode step near 60 mV} 580 40 0 0 0.2 0.2 {}
-T {step falls after the auto-zero opens and cancels the detector offset} 780 940 0 0 0.2 0.2 {}
+T {c_s: test-mode step near 40 mV} 580 40 0 0 0.2 0.2 {}
+T {step falls after the auto-zero opens and centres the p1 excursion} 780 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MSTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.68p as=0.68p pd=4.68u ps=4.68u}
@@ -359,3 +359,33 @@ C {lab_pin.sym} 500 1530 0 1 {name=l176 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 600 1470 0 1 {name=l177 lab=SNK}
 C {lab_pin.sym} 600 1530 0 1 {name=l178 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MRZS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {lab_pin.sym} 2020 570 0 1 {name=lrz1a lab=VDD}
+C {lab_pin.sym} 1980 600 0 0 {name=lrz1b lab=PREB}
+C {lab_pin.sym} 2020 630 0 1 {name=lrz1c lab=RZP}
+C {lab_pin.sym} 2020 600 0 1 {name=lrz1d lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=MRZP l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=3.4p as=3.4p pd=20.68u ps=20.68u}
+C {lab_pin.sym} 2220 570 0 1 {name=lrz2a lab=RZP}
+C {lab_pin.sym} 2180 600 0 0 {name=lrz2b lab=DI}
+C {lab_pin.sym} 2220 630 0 1 {name=lrz2c lab=DI}
+C {lab_pin.sym} 2220 600 0 1 {name=lrz2d lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MRZN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.68p as=0.68p pd=4.68u ps=4.68u}
+C {lab_pin.sym} 2420 570 0 1 {name=lrz3a lab=DI}
+C {lab_pin.sym} 2380 600 0 0 {name=lrz3b lab=DI}
+C {lab_pin.sym} 2420 630 0 1 {name=lrz3c lab=RZN}
+C {lab_pin.sym} 2420 600 0 1 {name=lrz3d lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=MRZE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.68p as=0.68p pd=4.68u ps=4.68u}
+C {lab_pin.sym} 2620 570 0 1 {name=lrz4a lab=RZN}
+C {lab_pin.sym} 2580 600 0 0 {name=lrz4b lab=PRE}
+C {lab_pin.sym} 2620 630 0 1 {name=lrz4c lab=VSS}
+C {lab_pin.sym} 2620 600 0 1 {name=lrz4d lab=VSS}
+T {auto-zero drive: five detector copies, same l, on only in pre} 1980 640 0 0 0.2 0.2 {}
+T {the detector alone settles 70 to 85 mV short of its trip in a 2.5 ns pre} 1980 665 0 0 0.2 0.2 {}
