@@ -32,10 +32,10 @@ ccode6 code6 0 5f
 .save v(level) v(supply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(clk) i(vdd)
 .save v(xdut.vi) v(xdut.win) v(xdut.fb0) v(xdut.fb1) v(xdut.fb2) v(xdut.fb3) v(xdut.fb4) v(xdut.fb5) v(xdut.fb6)
 * the feedback units' 30 pF gate line settles with a time constant near 0.25 us, so the clock stays stopped
-* and V_i preset for 1.8 us of the supply ramp. The clock starts and reset ends there, then 8 clocks are
-* discarded while the oscillator reference comes up and 16 are measured. The charge correction holds the error
-* of the short mean to a fraction of a code.
-.tran 0.2n 2435n
+* and V_i preset for 1.8 us of the supply ramp. The clock starts and reset ends there, then 16 clocks are
+* discarded while the oscillator reference comes up and 16 are measured. With 8 discarded every tt level read
+* 1 to 1.7 % FS higher than with 32.
+.tran 0.2n 2635n
 
 .control
 run
@@ -45,7 +45,7 @@ let qu = 0.0195
 let vin = v(level)[0]
 let vdd = v(supply)[length(v(supply)) - 1]
 let half = vdd/2
-let start = 1.8u + 8*period + period/2
+let start = 1.8u + 16*period + period/2
 let n = 0
 let ysum = 0
 let fb_late = 0

@@ -64,10 +64,18 @@ Start-up after reset
    After reset V_i sat near 0 V and took about 20 clocks to reach its operating point, while the output cascode
    of the V-to-I was out of saturation and the code read low. Reset now also raises the integrator preset, so
    V_i leaves reset at the detector threshold. The oscillator reference, which is pumped only by CLK, still
-   needs about 12 clocks after a stopped clock, and the benches discard 16 (conv) and 12 (testmode) clocks.
+   needs about 12 clocks after a stopped clock. With 8 clocks discarded every conv level at tt read 1 to 1.7 %
+   FS higher than with 32, so conv discards 16. The test-mode bench discards 8, since the reference error is
+   then alike at every level.
 
 Feedback array
 --------------
+
+Slow feedback bias
+   The seven units and the master share one gate line of about 30 pF, charged by the 10 uA master alone, which
+   settles with a time constant near 0.25 us. With the clock started 1 us into the supply ramp the line was
+   still 16 mV from its final value at 1 us and 3.6 mV at 1.4 us, and conv read up to 0.1 code high. The conv
+   bench now keeps the clock stopped for 1.8 us, by which the line has settled to 0.1 mV.
 
 Steering switch mismatch
    With 2 um steering switches the unit charge sigma was 0.145 %. The switches sat in saturation at 0.55 V, so
@@ -134,9 +142,9 @@ Window line sets the step count
    eight runs share the machine's eight cores.
 
 Short conv discard
-   With 16 clocks discarded after a reset that left V_i near 0 V, every conv level at tt read 0.07 to 0.10 codes
-   high. The reset preset of V_i removed most of that start-up, and the window is now 16 discarded and 16
-   measured clocks.
+   With 16 clocks discarded after a 1 us start, every conv level at tt read 0.07 to 0.10 codes high. The unit
+   bias was still settling (see the feedback array). The bench now starts the clock at 1.8 us, discards 16
+   clocks and measures 16.
 
 Loose tolerance
    reltol 1e-3 in the whole-converter decks nearly halved their cost, but 5 of 9 conv runs then stopped with

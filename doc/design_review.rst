@@ -54,7 +54,7 @@ First review
      - Start-up leaves V_i far from its operating point, which biases a mean taken right after reset.
      - blocks dc_code_typical
      - Reset presets V_i to the detector threshold. The clock stays stopped for 1.8 us while the feedback
-       units' gate line settles, then 8 clocks are discarded; the mean is charge corrected with V_i read at the
+       units' gate line settles, then 16 clocks are discarded; the mean is charge corrected with V_i read at the
        end of P2.
      - ``conv``.
    * - D7
