@@ -57,8 +57,8 @@ Auto-zero short of the threshold
    step had in effect been sized to cancel that offset, so the count followed how far the auto-zero got at each
    corner. A switched replica of the detector (five copies, same L) now drives DI during the preset and brings
    the residue to 12, -5 and -8 mV. The step was cut to 12 um, about 40 mV, which puts the tt and ff_hot counts
-   mid-range. At ss_cold V_i still starts P2 at the threshold and the oscillator runs for the whole window at
-   every level (pending).
+   mid-range. At ss_cold V_i starts P2 at or below the threshold from 0.65 V up, the oscillator runs for the
+   whole window and the count saturates at 264 (pending).
 
 Start-up after reset
    After reset V_i sat near 0 V and took about 20 clocks to reach its operating point, while the output cascode
@@ -125,21 +125,22 @@ Stock ngspice in CI
    stock build, which took more than three times as long on the same deck, and a whole CI run took 108 minutes.
 
 Largest step during the stopped clock
-   ngspice takes the print step as its largest step, so the 0.2 ns print step forced 5,000 steps through the
-   first microsecond, in which nothing switches. A 1 ns print step cut that to about 1,100 and the whole
-   converter's start from 80 to 17 CPU-s, with V_i unchanged to 0.1 mV.
+   ngspice takes the print step as its largest step, so the 0.2 ns print step forces 5,000 steps through each
+   microsecond of the stopped-clock start, in which nothing switches. A 1 ns print step cut that to about
+   1,100 and saved about 60 CPU-s a microsecond, with V_i unchanged to 0.1 mV, but test-mode runs with it
+   stopped with "timestep too small" at IBIAS and RST_N. The decks are back at 0.2 ns.
 
 Trapezoidal integration and a looser trtol
    Trapezoidal integration took a quarter fewer steps, and trtol = 20 a third fewer, but both stopped runs with
    "timestep too small" within 40 clocks, at an internal node of the bench's reset buffer, at RST_N and at
-   IBIAS. trtol = 20 also moved the conv mean by several percent of full scale. The decks keep gear and the
-   default trtol, and the bench drives RST_N through 100 Ohm from its source instead of a buffer cell.
+   IBIAS. The decks keep gear and the default trtol, and the bench drives RST_N through 100 Ohm from its
+   source instead of a buffer cell.
 
 Window line sets the step count
    The window line alone takes about 370 time points a clock (clkgen on its own bench), of the roughly 480 of
    the whole converter: its 12 cells are 30 inverting stages that switch one after another at both clock
-   edges. A clock costs about 2,700 Newton iterations, 17 CPU-s on an idle machine and nearly twice that when
-   eight runs share the machine's eight cores.
+   edges. A clock costs about 2,700 Newton iterations, 17 CPU-s with four other runs on the machine and
+   nearly twice as much time when eight or more runs share the machine's eight cores.
 
 Short conv discard
    With 16 clocks discarded after a 1 us start, every conv level at tt read 0.07 to 0.10 codes high. The unit
