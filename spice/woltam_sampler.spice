@@ -28,4 +28,13 @@ xt4 T4 s4 p4 VDD VSS sg13g2_xor2_1
 xt5 T5 s5 p5 VDD VSS sg13g2_xor2_1
 xt6 T6 s6 p6 VDD VSS sg13g2_xor2_1
 
+* wire loads
+xcw0 T0 VSS cparasitic c=3f
+xcw1 T1 VSS cparasitic c=3f
+xcw2 T2 VSS cparasitic c=3f
+xcw3 T3 VSS cparasitic c=3f
+xcw4 T4 VSS cparasitic c=3f
+xcw5 T5 VSS cparasitic c=3f
+xcw6 T6 VSS cparasitic c=3f
+
 .ends

@@ -78,4 +78,20 @@ xf4 FB4 l6_2 test_b VDD VSS sg13g2_and2_1
 xf5 FB5 l6_1 test_b VDD VSS sg13g2_and2_1
 xf6 FB6 l3_0n TEST VDD VSS sg13g2_nor2_1
 
+* wire loads to the array and the pins
+xcf0 FB0 VSS cparasitic c=5f
+xcf1 FB1 VSS cparasitic c=5f
+xcf2 FB2 VSS cparasitic c=5f
+xcf3 FB3 VSS cparasitic c=5f
+xcf4 FB4 VSS cparasitic c=5f
+xcf5 FB5 VSS cparasitic c=5f
+xcf6 FB6 VSS cparasitic c=5f
+xcc0 CODE0 VSS cparasitic c=3f
+xcc1 CODE1 VSS cparasitic c=3f
+xcc2 CODE2 VSS cparasitic c=3f
+xcc3 CODE3 VSS cparasitic c=3f
+xcc4 CODE4 VSS cparasitic c=3f
+xcc5 CODE5 VSS cparasitic c=3f
+xcc6 CODE6 VSS cparasitic c=3f
+
 .ends
