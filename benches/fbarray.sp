@@ -1,5 +1,5 @@
 fbarray bench
-.param tc=25n t0=10n tfb=1n te=100p
+.param tc=25n t0=10n tfb=1n te=100p vi_low=0.45 vi_high=0.65
 
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
@@ -8,9 +8,17 @@ rclk clksource clk 100
 
 xclkgen vdl 0 clk 0 vdl 0 clkp sclk win winb en pre woltam_clkgen
 
-iref iref 0 10u
+* reference from the bias, its other outputs held at their levels
+ibias vdd ibias 10u
+xbias vdd 0 ibias vfg ib1 iu ir woltam_bias
+vib1 ib1 0 {vdd-0.5}
+vir ir 0 0.5
+
+* V_i is the loop's own node: this source holds it at mid-swing, then at the lowest and highest levels the loop reaches when the window opens
 vvi vi 0 0.55
-xdut vdd 0 iref win fb0 fb1 fb2 fb3 fb4 fb5 fb6 vi woltam_fbarray
+vlow low 0 {vi_low}
+vhigh high 0 {vi_high}
+xdut vdd 0 iu win fb0 fb1 fb2 fb3 fb4 fb5 fb6 vi woltam_fbarray
 
 * codes 4 4 then 0 to 7, one per clock
 vc0 c0 0 pwl(0 {vdd} {t0+2*tc+tfb} {vdd} {t0+2*tc+tfb+te} 0 {t0+3*tc+tfb} 0 {t0+3*tc+tfb+te} {vdd})
@@ -29,10 +37,10 @@ xb5 fb5 c5 vdl 0 sg13g2_buf_1
 xb6 fb6 c6 vdl 0 sg13g2_buf_1
 
 .option method=gear reltol=1e-4
-.save i(vvi) i(vdd) v(vdd) v(win) v(clk) v(xdut.selb0) v(xdut.selb1) v(xdut.selb2) v(xdut.selb3) v(xdut.selb4) v(xdut.selb5) v(xdut.selb6) v(xdut.dump)
+.save v(low) v(high) i(vvi) i(vdd) v(vdd) v(win) v(clk) v(xdut.selb0) v(xdut.selb1) v(xdut.selb2) v(xdut.selb3) v(xdut.selb4) v(xdut.selb5) v(xdut.selb6) v(xdut.dump)
 
 .control
-tran 5p 261n
+tran 20p 261n
 let tc = 25e-9
 let t0 = 10e-9
 let vmid = v(vdd)[0] / 2
@@ -80,6 +88,7 @@ let i_u5_ua = ivi5 / 5 * 1e6
 meas tran vdump_max max v(xdut.dump) from=$&ta to=$&tb
 meas tran vdump_min min v(xdut.dump) from=$&ta to=$&tb
 print q unit
+
 let q0_fc = q[0]
 let q7_fc = q[7]
 echo "q0_fc = $&q0_fc"
@@ -95,4 +104,5 @@ echo "unit_max_pct = $&unit_max_pct"
 echo "vdump_max = $&vdump_max"
 echo "vdump_min = $&vdump_min"
 echo "idd_ua = $&idd_ua"
+
 .endc

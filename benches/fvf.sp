@@ -8,7 +8,7 @@ ibias1 vdd ibias1 10u
 vu1 iu1 0 {vdd-0.65}
 vr1 ir1 0 0.55
 xb1 vdd 0 ibias1 vfg1 ib1_1 iu1 ir1 woltam_bias
-xv1 vdd 0 vin1 im1 drv1 gate1 vfg1 ib1_1 woltam_vtoi
+xv1 vdd 0 vin1 im1 drv1 gate1 vfg1 ib1_1 cascode1 cascode1 woltam_vtoi
 vs1 src1 0 0.65
 rs1 src1 vin1 1k
 vim1 im1 0 0.55
@@ -19,7 +19,7 @@ ibias2 vdd ibias2 10u
 vu2 iu2 0 {vdd-0.65}
 vr2 ir2 0 0.55
 xb2 vdd 0 ibias2 vfg2 ib1_2 iu2 ir2 woltam_bias
-xv2 vdd 0 vin2 im2 drv2 gate2 vfg2 ib1_2 woltam_vtoi
+xv2 vdd 0 vin2 im2 drv2 gate2 vfg2 ib1_2 cascode2 cascode2 woltam_vtoi
 vs2 src2 0 0.65
 rs2 src2 vin2 1k
 vim2 im2 0 0.55

@@ -32,7 +32,22 @@ xff4 q4 qn4 clkn ph1_4 rst_n vdds 0 sg13g2_dfrbp_1
 xff5 q5 qn5 clkn ph1_5 rst_n vdds 0 sg13g2_dfrbp_1
 xff6 q6 qn6 clkn ph1_6 rst_n vdds 0 sg13g2_dfrbp_1
 
-* three edges at start, reset from 100 ns to 150 ns
+* enable of the converter with the detector crossed before p2
+rclkg clks clkg 100
+xclkgen vdds 0 clkg vdds rst_n 0 clkp sclk win winb en4 pre woltam_clkgen
+xff40 q40 qn40 clkn ph4_0 rst_n vdds 0 sg13g2_dfrbp_1
+xff41 q41 qn41 clkn ph4_1 rst_n vdds 0 sg13g2_dfrbp_1
+xff42 q42 qn42 clkn ph4_2 rst_n vdds 0 sg13g2_dfrbp_1
+xff43 q43 qn43 clkn ph4_3 rst_n vdds 0 sg13g2_dfrbp_1
+xff44 q44 qn44 clkn ph4_4 rst_n vdds 0 sg13g2_dfrbp_1
+xff45 q45 qn45 clkn ph4_5 rst_n vdds 0 sg13g2_dfrbp_1
+xff46 q46 qn46 clkn ph4_6 rst_n vdds 0 sg13g2_dfrbp_1
+
+* copy of c_ref for its value at the corner
+vcref cref 0 pwl(0 0 10n 1)
+xcref cref 0 cap_cmim w=15.0e-6 l=15.0e-6
+
+* power-up pattern, reset from 100 ns to 150 ns
 vrst3 rst3_n 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 150n 0 150.1n {vdd})
 xand3 en3a clk rst3_n vdds 0 sg13g2_and2_1
 xbuf3 en3 en3a vdds 0 sg13g2_buf_1
@@ -40,23 +55,25 @@ xbuf3 en3 en3a vdds 0 sg13g2_buf_1
 xdut1 vdd1 0 en1 clk rst_n ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 woltam_gro
 xdut2 vdd2 0 en2 clk rst_n ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 woltam_gro
 xdut3 vdd3 0 en3 clk rst3_n ph3_0 ph3_1 ph3_2 ph3_3 ph3_4 ph3_5 ph3_6 woltam_gro
+xdut4 vdds 0 en4 clk rst_n ph4_0 ph4_1 ph4_2 ph4_3 ph4_4 ph4_5 ph4_6 woltam_gro
 
 .ic v(xdut3.n0)=0 v(xdut3.n1)=0 v(xdut3.n2)={vdd} v(xdut3.n3)={vdd} v(xdut3.n4)=0 v(xdut3.n5)={vdd} v(xdut3.n6)={vdd}
 
 .save v(xdut1.vbn) v(xdut1.vbp) i(vdd1)
 .save v(xdut1.n0) v(xdut1.n1) v(xdut1.n2) v(xdut1.n3) v(xdut1.n4) v(xdut1.n5) v(xdut1.n6)
 .save v(xdut2.n0) v(xdut2.n1) v(xdut2.n2) v(xdut2.n3) v(xdut2.n4) v(xdut2.n5) v(xdut2.n6)
+.save v(xdut4.n0) v(xdut4.n1) v(xdut4.n2) v(xdut4.n3) v(xdut4.n4) v(xdut4.n5) v(xdut4.n6) i(vcref)
 .save v(xdut3.n0) v(xdut3.n1) v(xdut3.n2) v(xdut3.n3) v(xdut3.n4) v(xdut3.n5) v(xdut3.n6)
 .save @n.xdut1.xmmaster.nsg13_lv_nmos[ids] v(vdd1)
 
 .control
-tran 0.1n 1010n
+* start from zero node voltages, since no operating point is found at ss_cold once the window line is in the deck
+tran 0.1n 1010n uic
 let half = v(vdd1)[0]/2
 
 * ring phase 0 to 13 at mid p1 of each clock, steps as its unwrapped advance
-let j = 1
-while j le 2
-  if j eq 1
+foreach j 1 2 4
+  if $j eq 1
     let r0 = v(xdut1.n0)
     let r1 = v(xdut1.n1)
     let r2 = v(xdut1.n2)
@@ -64,7 +81,8 @@ while j le 2
     let r4 = v(xdut1.n4)
     let r5 = v(xdut1.n5)
     let r6 = v(xdut1.n6)
-  else
+  end
+  if $j eq 2
     let r0 = v(xdut2.n0)
     let r1 = v(xdut2.n1)
     let r2 = v(xdut2.n2)
@@ -72,6 +90,15 @@ while j le 2
     let r4 = v(xdut2.n4)
     let r5 = v(xdut2.n5)
     let r6 = v(xdut2.n6)
+  end
+  if $j eq 4
+    let r0 = v(xdut4.n0)
+    let r1 = v(xdut4.n1)
+    let r2 = v(xdut4.n2)
+    let r3 = v(xdut4.n3)
+    let r4 = v(xdut4.n4)
+    let r5 = v(xdut4.n5)
+    let r6 = v(xdut4.n6)
   end
   let steps = 0
   let pold = 0
@@ -95,21 +122,25 @@ while j le 2
       let steps = steps + dp
     end
     if c gt 0
-      echo "ring $&j clock $&c steps $&dp"
+      echo "ring $j clock $&c steps $&dp"
     end
     let pold = p
     let c = c + 1
   end
-  if j eq 1
+  if $j eq 1
     let k = steps/20
-  else
+  end
+  if $j eq 2
     let k_half = steps/20
   end
-  let j = j + 1
+  if $j eq 4
+    let steps_max = steps/20
+  end
 end
 let hold_ratio = k_half/k
 echo "k = $&k"
 echo "hold_ratio = $&hold_ratio"
+echo "steps_max = $&steps_max"
 
 * reference settling, clock means of the bias lines within 1 mV of clock 39
 let c = 39
@@ -138,6 +169,14 @@ let i_ref_ua = iref*1e6
 let i_vdd_ua = -ivdd*1e6
 echo "i_ref_ua = $&i_ref_ua"
 echo "i_vdd_ua = $&i_vdd_ua"
+
+* reference charge a clock against c_ref x vdd
+meas tran icref avg i(vcref) from=2n to=8n
+let q_ref_fc = iref*25n*1e15
+let q_ideal_fc = -icref*10n*v(vdd1)[0]*1e15
+let q_ref_ratio = q_ref_fc/q_ideal_fc
+echo "q_ref_fc = $&q_ref_fc"
+echo "q_ref_ratio = $&q_ref_ratio"
 
 * edges of the ring started with three
 foreach ts 99n 1006n

@@ -7,14 +7,16 @@ vsrc src 0 {vin}
 rsrc src vin 50
 csrc vin 0 2p
 
-* integrator node as in normal operation: window charge in P1, readout ramp in P2
+* V_i is the loop's own node: the bench drives it through the swing the loop gives, window charge in P1, ramp in P2
 vvi vi 0 pulse(0.53 0.69 0 0.5n 12n 12n 25n)
-vmeter vi im 0
+vclkp clkp 0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)
 
 xbias vdd 0 ibias vfg ib1 iu ir woltam_bias
-xvtoi vdd 0 vin im fvf fvf vfg ib1 woltam_vtoi
-rir ir 0 50k
-riu vdd iu 50k
+xvtoi vdd 0 vin im fvf fvf vfg ib1 cascode cascode woltam_vtoi
+vmeter sink im 0
+xidc vdd 0 vi sink ir clkp 0 0 crossed woltam_idc
+ccrossed crossed 0 5f
+viu iu 0 {vdd-0.65}
 
 .save v(vin) i(vmeter) v(xvtoi.x)
 .tran 20p 100n

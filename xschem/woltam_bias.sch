@@ -45,21 +45,21 @@ C {lab_pin.sym} 380 200 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 420 230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 200 0 1 {name=l16 lab=VSS}
 T {one unit: 2.5u to ib1} 440 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNC2 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNC2 l=2u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=6.08p as=8.48p pd=33.52u ps=36.36u}
+ad=24.32p as=26.72p pd=134.08u ps=136.92u}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=IU}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=VCN}
 C {lab_pin.sym} 820 30 0 1 {name=l19 lab=N2}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MN2 l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MN2 l=4u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=1.52p as=2.12p pd=9.52u ps=12.36u}
+ad=6.08p as=6.68p pd=38.08u ps=40.92u}
 C {lab_pin.sym} 820 170 0 1 {name=l21 lab=N2}
 C {lab_pin.sym} 780 200 0 0 {name=l22 lab=IBIAS}
 C {lab_pin.sym} 820 230 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l24 lab=VSS}
-T {four units: 10u to iu} 840 250 0 0 0.2 0.2 {}
+T {sixteen units: 40u to iu, for the array master at 1:4} 840 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNC3 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=6.08p as=8.48p pd=33.52u ps=36.36u}
@@ -75,14 +75,14 @@ C {lab_pin.sym} 1180 200 0 0 {name=l30 lab=IBIAS}
 C {lab_pin.sym} 1220 230 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l32 lab=VSS}
 T {four units: 10u master, noise of copies down} 1240 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MN4 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MN4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.68p as=0.68p pd=4.68u ps=4.68u}
 C {lab_pin.sym} 1620 170 0 1 {name=l33 lab=VCP}
 C {lab_pin.sym} 1580 200 0 0 {name=l34 lab=IBIAS}
 C {lab_pin.sym} 1620 230 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1620 200 0 1 {name=l36 lab=VSS}
-T {l=8u: about 1.25u for vcp} 1640 250 0 0 0.2 0.2 {}
+T {l=4u: about 2.5u, so vcp settles by 500 ns} 1640 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MN5 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.76p as=1.36p pd=4.76u ps=9.36u}
@@ -91,14 +91,22 @@ C {lab_pin.sym} 1980 200 0 0 {name=l38 lab=IBIAS}
 C {lab_pin.sym} 2020 230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 2020 200 0 1 {name=l40 lab=VSS}
 T {two units: 5u sink on level, no room to cascode} 2040 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MNB l=6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MNB l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {lab_pin.sym} 2420 170 0 1 {name=l41 lab=VCN}
 C {lab_pin.sym} 2380 200 0 0 {name=l42 lab=VCN}
 C {lab_pin.sym} 2420 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 2420 200 0 1 {name=l44 lab=VSS}
-T {w/l=0.25: vcn leaves 0.2 v on the units} 2440 250 0 0 0.2 0.2 {}
+T {w/l=1/6: vcn leaves 0.2 v on the units} 2440 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MSU l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 2820 170 0 1 {name=l105 lab=IBIAS}
+C {lab_pin.sym} 2780 200 0 0 {name=l106 lab=IBIAS}
+C {lab_pin.sym} 2820 230 0 1 {name=l107 lab=VCN}
+C {lab_pin.sym} 2820 200 0 1 {name=l108 lab=VSS}
+T {start-up: lifts vcn while ibias has no path, off once ibias sits below vcn} 2840 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MP0 l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=3.04p as=4.24p pd=17.52u ps=20.36u}
@@ -160,22 +168,22 @@ C {lab_pin.sym} 1220 -430 0 1 {name=l73 lab=P3}
 C {lab_pin.sym} 1180 -400 0 0 {name=l74 lab=VCP}
 C {lab_pin.sym} 1220 -370 0 1 {name=l75 lab=LVLG}
 C {lab_pin.sym} 1220 -400 0 1 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MP4 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MP4 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {lab_pin.sym} 1620 -630 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 1580 -600 0 0 {name=l78 lab=PG}
 C {lab_pin.sym} 1620 -570 0 1 {name=l79 lab=VCN}
 C {lab_pin.sym} 1620 -600 0 1 {name=l80 lab=VDD}
-T {l=8u: about 1.25u for vcn} 1640 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MPB l=3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {l=4u: about 2.5u, so vcn settles by 500 ns} 1640 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MPB l=3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+ad=0.68p as=0.68p pd=4.68u ps=4.68u}
 C {lab_pin.sym} 1620 -430 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 1580 -400 0 0 {name=l82 lab=VCP}
 C {lab_pin.sym} 1620 -370 0 1 {name=l83 lab=VCP}
 C {lab_pin.sym} 1620 -400 0 1 {name=l84 lab=VDD}
-T {w/l=1/3: vcp leaves 0.2 v on the units} 1640 -350 0 0 0.2 0.2 {}
+T {w/l=2/3: vcp leaves 0.2 v on the units} 1640 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=MPL l=4u w=10.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=3.57p as=3.57p pd=21.68u ps=21.68u}
@@ -204,14 +212,7 @@ C {sg13g2_pr/rppd.sym} 3000 -450 0 0 {name=RS w=0.5e-6 l=35e-6 model=rppd body=V
 C {lab_pin.sym} 3000 -480 0 1 {name=l97 lab=VFG}
 C {lab_pin.sym} 3000 -420 0 1 {name=l98 lab=DR}
 T {drops vds of replica to that of m1} 3020 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3400 -200 0 0 {name=CF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 -200 0 0 {name=CF model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3400 -230 0 1 {name=l99 lab=VFG}
 C {lab_pin.sym} 3400 -170 0 1 {name=l100 lab=VSS}
-T {1p: holds vfg against kicks from x} 3420 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 100 0 0 {name=CPL model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3400 70 0 1 {name=l101 lab=LVL}
-C {lab_pin.sym} 3400 130 0 1 {name=l102 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3600 100 0 0 {name=CPV model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3600 70 0 1 {name=l103 lab=VFG}
-C {lab_pin.sym} 3600 130 0 1 {name=l104 lab=VSS}
-T {wire load estimates} 3400 160 0 0 0.2 0.2 {}
+T {0.5p: holds vfg against kicks from x, settles by 500 ns} 3420 -150 0 0 0.2 0.2 {}

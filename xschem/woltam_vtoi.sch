@@ -14,6 +14,8 @@ C {opin.sym} -400 -380 0 0 {name=p5 lab=DRV}
 C {ipin.sym} -400 -350 0 0 {name=p6 lab=GATE}
 C {ipin.sym} -400 -320 0 0 {name=p7 lab=VFG}
 C {iopin.sym} -400 -290 0 0 {name=p8 lab=IB1}
+C {opin.sym} -400 -260 0 0 {name=p9 lab=CASDRV}
+C {ipin.sym} -400 -230 0 0 {name=p10 lab=CASGATE}
 C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RIN w=1e-6 l=128.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -30 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -200 30 0 1 {name=l2 lab=X}
@@ -66,7 +68,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MC l=1u w=24u ng=1 m=1 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=8.16p as=8.16p pd=48.68u ps=48.68u}
 C {lab_pin.sym} 920 -130 0 1 {name=l25 lab=IM}
-C {lab_pin.sym} 880 -100 0 0 {name=l26 lab=VC}
+C {lab_pin.sym} 880 -100 0 0 {name=l26 lab=CASGATE}
 C {lab_pin.sym} 920 -70 0 1 {name=l27 lab=Y}
 C {lab_pin.sym} 920 -100 0 1 {name=l28 lab=VSS}
 T {w/l=24: weak inversion, saturated at 0.1 v} 940 -50 0 0 0.2 0.2 {}
@@ -83,7 +85,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {lab_pin.sym} 1220 -230 0 1 {name=l33 lab=TAIL}
 C {lab_pin.sym} 1180 -200 0 0 {name=l34 lab=Y}
-C {lab_pin.sym} 1220 -170 0 1 {name=l35 lab=VC}
+C {lab_pin.sym} 1220 -170 0 1 {name=l35 lab=CASDRV}
 C {lab_pin.sym} 1220 -200 0 1 {name=l36 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=MPB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
@@ -96,7 +98,7 @@ T {pair senses y against x, wells on vdd for headroom} 1240 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNA l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
-C {lab_pin.sym} 1220 -30 0 1 {name=l41 lab=VC}
+C {lab_pin.sym} 1220 -30 0 1 {name=l41 lab=CASDRV}
 C {lab_pin.sym} 1180 0 0 0 {name=l42 lab=LOAD}
 C {lab_pin.sym} 1220 30 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l44 lab=VSS}
@@ -107,24 +109,4 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l45 lab=LOAD}
 C {lab_pin.sym} 1480 0 0 0 {name=l46 lab=LOAD}
 C {lab_pin.sym} 1520 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l48 lab=VSS}
-T {w/l=1/6: diode near vc, no systematic offset} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 300 0 0 {name=CPX model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -200 270 0 1 {name=l49 lab=X}
-C {lab_pin.sym} -200 330 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CPG model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 270 0 1 {name=l51 lab=GATE}
-C {lab_pin.sym} 0 330 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CPD model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 270 0 1 {name=l53 lab=DRV}
-C {lab_pin.sym} 200 330 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=CPY model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 270 0 1 {name=l55 lab=Y}
-C {lab_pin.sym} 400 330 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CPM model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 270 0 1 {name=l57 lab=IM}
-C {lab_pin.sym} 600 330 0 1 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=CB model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -530 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 0 -470 0 1 {name=l60 lab=IB1}
-T {2p to vdd: holds vsg on supply steps, and i_m settles within 1 us of power-up} 20 -450 0 0 0.2 0.2 {}
-T {wire load estimates} -200 360 0 0 0.2 0.2 {}
+T {w/l=1/6: diode near the cascode gate level, no systematic offset} 1240 50 0 0 0.2 0.2 {}
