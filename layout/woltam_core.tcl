@@ -1,0 +1,608 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/woltam_core.tcl
+
+set output build/layout
+file mkdir $output
+random seed 1
+
+# wiring grid, um
+set strap_width 0.24
+set track_width 0.24
+set track_pitch 0.6
+set device_gap 0.6
+set half_gap 0.8
+set channel_margin 0.6
+set row_start 4.0
+set tap_strap 3.0
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# device cells from the kit's generators
+
+proc mos_cell {type width length fingers} {
+    set model [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    return [magic::gencell_makecell sg13g2::$model w $width l $length nf $fingers \
+        guard 0 topc 1 botc 0 doports 0 conn_gates 0 viagate 0]
+}
+
+proc rppd_cell {width length} {
+    return [magic::gencell_makecell sg13g2::rppd w $width l $length nx 1 bar 0 guard 0]
+}
+
+# the generator stops at 30 um a side, the kit's rules do not
+proc mim_cell {width length} {
+    return [magic::gencell_makecell sg13g2::cap_cmim w $width l $length wmax 40 lmax 40]
+}
+
+# a piece is {left right bottom top instances shapes terminals} about its own origin
+# instances {cell orientation x y}, shapes {layer x1 y1 x2 y2}, terminals {net x y layer direction}
+
+proc mos_piece {type width length fingers nets} {
+    lassign $nets drain gate source
+    set cell [mos_cell $type $width $length $fingers]
+    set pitch [expr {$length + 0.38}]
+    set half [expr {$fingers * $pitch / 2.0 + 0.15}]
+    set middle -0.095
+    set gate_y [expr {$width / 2.0 + 0.125}]
+    set bottom [expr {min(-$width / 2.0 + $middle - ($type eq "n" ? 0.18 : 0.31), $middle - 0.7)}]
+    if {$type eq "p"} {set half [expr {$half + 0.31}]}
+    set terminals {}
+    set shapes {}
+
+    # sources and drains leave downwards on tails that also bring small pads to the minimum area
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set x [expr {($strip - $fingers / 2.0) * $pitch}]
+        # even finger counts keep the source on both ends
+        set net [expr {($strip + $fingers) % 2 == 0 ? $source : $drain}]
+        lappend terminals [list $net $x [expr {$middle - 0.4}] m2 down]
+        lappend shapes [list m1 [expr {$x - 0.15}] [expr {$middle - 0.45}] [expr {$x + 0.15}] [expr {$middle + 0.05}]]
+        lappend shapes [list m2 [expr {$x - 0.1}] [expr {$middle - 0.65}] [expr {$x + 0.1}] [expr {$middle + 0.1}]]
+    }
+
+    # gates wired on Metal1 above their contact, clear of the narrow devices' drain pads
+    set via_y [expr {$gate_y + 0.55}]
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set x [expr {($finger + 0.5 - $fingers / 2.0) * $pitch}]
+        lappend terminals [list $gate $x $via_y m2 up]
+        lappend shapes [list m1 [expr {$x - 0.15}] [expr {$gate_y - 0.1}] [expr {$x + 0.15}] [expr {$via_y + 0.2}]]
+        lappend shapes [list via1 [expr {$x - 0.1}] [expr {$via_y - 0.1}] [expr {$x + 0.1}] [expr {$via_y + 0.1}]]
+        lappend shapes [list m2 [expr {$x - 0.1}] [expr {$via_y - 0.25}] [expr {$x + 0.1}] [expr {$via_y + 0.5}]]
+    }
+    return [list [expr {-$half}] $half $bottom [expr {$via_y + 0.6}] [list [list $cell 0 0 0]] $shapes $terminals]
+}
+
+# a bar laid horizontally, both heads wired the same way
+proc rppd_piece {width length nets {direction up} {y 0}} {
+    lassign $nets first second
+    set cell [rppd_cell $width $length]
+    set head [expr {$length / 2.0 + 0.24}]
+    set reach [expr {$length / 2.0 + 0.43}]
+    set half [expr {max($width, 0.5) / 2.0}]
+    set terminals [list [list $first [expr {-$head}] $y m2 $direction] [list $second $head $y m2 $direction]]
+    set shapes {}
+    foreach x [list [expr {-$head}] $head] {
+        lappend shapes [list m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
+    }
+    return [list [expr {-$reach}] $reach [expr {$y - $half}] [expr {$y + $half}] [list [list $cell 90 0 $y]] $shapes $terminals]
+}
+
+# shorted bars above and below, 2 um longer on each side to keep their heads clear of the straps
+proc rppd_matched_piece {width length nets} {
+    set pitch [expr {$width + 1.0}]
+    set dummy [expr {$length + 4.0}]
+    set parts [list \
+        [rppd_piece $width $dummy {VSS VSS} down [expr {-$pitch}]] \
+        [rppd_piece $width $length $nets] \
+        [rppd_piece $width $dummy {VSS VSS} up $pitch]]
+    set instances {}
+    set terminals {}
+    set shapes {}
+    foreach part $parts {
+        lappend instances {*}[lindex $part 4]
+        lappend shapes {*}[lindex $part 5]
+        lappend terminals {*}[lindex $part 6]
+    }
+    set reach [lindex $parts 0 1]
+    return [list [expr {-$reach}] $reach [lindex $parts 0 2] [lindex $parts 2 3] $instances $shapes $terminals]
+}
+
+# top plate brought up from TopMetal1, bottom plate down from Metal5
+proc mim_piece {width length nets} {
+    lassign $nets top bottom
+    set cell [mim_cell $width $length]
+    set edge_x [expr {$width / 2.0 + 0.6}]
+    set edge_y [expr {$length / 2.0 + 0.6}]
+    set top_y [expr {$edge_y + 1.3}]
+    set bottom_y [expr {-$edge_y - 0.9}]
+    set shapes [list \
+        [list m6 -0.9 [expr {$length / 2.0 - 1.5}] 0.9 [expr {$top_y + 0.9}]] \
+        [list m5 -0.45 [expr {$top_y - 0.45}] 0.45 [expr {$top_y + 0.45}]] \
+        [list via5 -0.31 [expr {$top_y - 0.31}] 0.31 [expr {$top_y + 0.31}]] \
+        [list m5 -0.6 [expr {$bottom_y - 0.4}] 0.6 [expr {-$edge_y + 0.1}]]]
+    foreach y [list $top_y $bottom_y] {
+        lappend shapes [list m4 -0.25 [expr {$y - 0.25}] 0.25 [expr {$y + 0.25}]]
+        lappend shapes [list via4 -0.1 [expr {$y - 0.1}] 0.1 [expr {$y + 0.1}]]
+        lappend shapes [list via3 -0.1 [expr {$y - 0.1}] 0.1 [expr {$y + 0.1}]]
+    }
+    set terminals [list [list $top 0 $top_y m3 up] [list $bottom 0 $bottom_y m3 down]]
+    return [list [expr {-$edge_x}] $edge_x [expr {$bottom_y - 0.4}] [expr {$top_y + 0.9}] \
+        [list [list $cell 0 0 0]] $shapes $terminals]
+}
+
+# a row is {kind body entries}, kind n, p or c for passives, bottom row first
+# entry NAME draws the whole device, NAME*k k fingers of it, dummy:NAME one shorted finger of its size
+
+proc row_pieces {body entries devices} {
+    upvar drawn drawn
+    set pieces {}
+    foreach entry $entries {
+        set count 0
+        if {[regexp {^dummy:(.+)$} $entry -> name]} {
+            lassign [dict get $devices $name] type nets width length fingers
+            lappend pieces [mos_piece $type [expr {double($width) / $fingers}] $length 1 [list $body $body $body]]
+            continue
+        }
+        if {![regexp {^([^*]+)\*([0-9]+)$} $entry -> name count]} {
+            set name $entry
+        }
+        set spec [dict get $devices $name]
+        lassign $spec type nets width length fingers
+        switch $type {
+            n - p {
+                if {$count == 0} {set count $fingers}
+                if {[lindex $nets 3] ne $body} {
+                    error "$name: body [lindex $nets 3] in a row tied to $body"
+                }
+                # short gates cannot share a diffusion, since their contact heads would touch
+                set step [expr {$length < 0.5 ? 1 : $count}]
+                for {set done 0} {$done < $count} {incr done $step} {
+                    lappend pieces [mos_piece $type [expr {double($width) / $fingers}] $length $step $nets]
+                }
+                dict incr drawn $name $count
+            }
+            rppd {lappend pieces [rppd_piece $width $length $nets]}
+            rppd_matched {lappend pieces [rppd_matched_piece $width $length $nets]}
+            mim {lappend pieces [mim_piece $width $length $nets]}
+        }
+    }
+    return $pieces
+}
+
+proc add_track {channel half net x} {
+    upvar tracks tracks
+    set key [list $channel $half $net]
+    if {[dict exists $tracks $key]} {
+        lassign [dict get $tracks $key] low high
+        dict set tracks $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set tracks $key [list $x $x]
+    }
+}
+
+# Magic writes rppd without EXTBlock (111/0), so KLayout copies it from the SalBlock of each bar
+proc add_extblock {path} {
+    global env
+    exec $env(PYTHON_EXE) -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+salblock = layout.layer(28, 0)
+extblock = layout.layer(111, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith("rppd"):
+        cell.shapes(extblock).insert(cell.shapes(salblock))
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(sys.argv[1], options)
+} $path
+}
+
+proc compare_tracks {track_y first second} {
+    return [expr {[dict get $track_y $first] < [dict get $track_y $second] ? -1 : 1}]
+}
+
+proc rows_right {placed first last} {
+    set right 0.0
+    foreach row [lrange $placed $first $last] {set right [expr {max($right, [lindex $row 5])}]}
+    return $right
+}
+
+proc draw_cell {cell devices rows ports} {
+    global strap_width track_width track_pitch device_gap half_gap channel_margin row_start tap_strap output
+
+    foreach {name spec} $devices {set unplaced($name) 1}
+    set drawn [dict create]
+
+    # place pieces along each row; a MOS row gets its tap strip and its own terminal
+    set placed {}
+    foreach row $rows {
+        lassign $row kind body entries
+        foreach entry $entries {
+            regexp {^(?:dummy:)?([^*]+)} $entry -> name
+            if {![string match dummy:* $entry]} {unset -nocomplain unplaced($name)}
+        }
+        set x $row_start
+        set instances {}
+        set shapes {}
+        set terminals {}
+        set low 0.0
+        set high 0.0
+        foreach piece [row_pieces $body $entries $devices] {
+            lassign $piece left right bottom top piece_instances piece_shapes piece_terminals
+            set origin [expr {$x - $left}]
+            foreach instance $piece_instances {
+                lassign $instance name orientation dx dy
+                lappend instances [list $name $orientation [expr {$origin + $dx}] $dy]
+            }
+            foreach shape $piece_shapes {
+                lassign $shape layer x1 y1 x2 y2
+                lappend shapes [list $layer [expr {$origin + $x1}] $y1 [expr {$origin + $x2}] $y2]
+            }
+            foreach terminal $piece_terminals {
+                lassign $terminal net tx ty layer direction
+                lappend terminals [list $net [expr {$origin + $tx}] $ty $layer $direction]
+            }
+            set x [expr {$x + $right - $left + $device_gap}]
+            set low [expr {min($low, $bottom)}]
+            set high [expr {max($high, $top)}]
+        }
+        set right [expr {$x - $device_gap}]
+        if {$kind in {n p}} {
+            set low [expr {$low - 1.4}]
+            set tap_y [expr {$low + 0.6}]
+            set contact [expr {$kind eq "n" ? "psc" : "nsc"}]
+            set implant [expr {$kind eq "n" ? "psd" : "nsd"}]
+            set tap_left [expr {$tap_strap - 0.3}]
+            lappend shapes [list $implant [expr {$tap_left - 0.07}] [expr {$tap_y - 0.22}] [expr {$right + 0.07}] [expr {$tap_y + 0.22}]]
+            lappend shapes [list m1 [expr {$tap_left - 0.05}] [expr {$tap_y - 0.15}] [expr {$right + 0.05}] [expr {$tap_y + 0.15}]]
+            lappend shapes [list $contact $tap_left [expr {$tap_y - 0.15}] $right [expr {$tap_y + 0.15}]]
+            lappend shapes [list m2 [expr {$tap_strap - 0.15}] [expr {$tap_y - 0.3}] [expr {$tap_strap + 0.15}] [expr {$tap_y + 0.3}]]
+            lappend shapes [list via1 [expr {$tap_strap - 0.1}] [expr {$tap_y - 0.1}] [expr {$tap_strap + 0.1}] [expr {$tap_y + 0.1}]]
+            lappend terminals [list $body $tap_strap $tap_y m2 down]
+            if {$kind eq "p"} {
+                lappend shapes [list nwell [expr {$tap_left - 0.5}] [expr {$low + 0.1}] [expr {$right + 0.6}] [expr {$high + 0.3}]]
+            }
+        }
+        lappend placed [list $instances $shapes $terminals $low $high $right]
+    }
+    if {[array size unplaced] > 0} {error "$cell: not placed: [array names unplaced]"}
+    dict for {name count} $drawn {
+        if {$count != [lindex [dict get $devices $name] 4]} {
+            error "$name: $count fingers drawn, [lindex [dict get $devices $name] 4] in the table"
+        }
+    }
+
+    # up terminals go to the lower half of the channel above, down terminals to the upper half below
+    set tracks [dict create]
+    set row_index 0
+    foreach row $placed {
+        foreach terminal [lindex $row 2] {
+            lassign $terminal net x y layer direction
+            if {$direction eq "up"} {
+                add_track [expr {$row_index + 1}] low $net $x
+            } else {
+                add_track $row_index high $net $x
+            }
+        }
+        incr row_index
+    }
+
+    # channel heights and row origins
+    set row_count [llength $placed]
+    set y 0.0
+    set row_y {}
+    set track_y [dict create]
+    for {set channel 0} {$channel <= $row_count} {incr channel} {
+        set y [expr {$y + $channel_margin}]
+        foreach half {low high} {
+            foreach key [lsort [dict keys $tracks [list $channel $half *]]] {
+                dict set track_y $key $y
+                set y [expr {$y + $track_pitch}]
+            }
+            if {$half eq "low"} {set y [expr {$y + $half_gap}]}
+        }
+        set y [expr {$y + $channel_margin}]
+        if {$channel < $row_count} {
+            lassign [lindex $placed $channel] instances shapes terminals low high
+            set origin [expr {$y - $low}]
+            lappend row_y $origin
+            set y [expr {$origin + $high + 0.6}]
+        }
+    }
+    set cell_top $y
+
+    # a spine joins the tracks of a net right of every row it passes or meets; ports run on to the nearer edge
+    set net_tracks [dict create]
+    foreach key [dict keys $tracks] {dict lappend net_tracks [lindex $key 2] $key}
+    set spines [dict create]
+    set taken {}
+    foreach net [concat $ports [lsort [dict keys $net_tracks]]] {
+        if {[dict exists $spines $net]} continue
+        if {![dict exists $net_tracks $net]} {error "$cell: port $net is not wired"}
+        set keys [dict get $net_tracks $net]
+        if {[llength $keys] < 2 && $net ni $ports} continue
+        set keys [lsort -command [list compare_tracks $track_y] $keys]
+        lassign [lindex $keys 0] channel half
+        set first [expr {$half eq "low" ? max($channel - 1, 0) : $channel}]
+        set y1 [dict get $track_y [lindex $keys 0]]
+        lassign [lindex $keys end] channel half
+        set last [expr {$half eq "high" ? min($channel, $row_count - 1) : $channel - 1}]
+        set y2 [dict get $track_y [lindex $keys end]]
+        if {$net in $ports} {
+            set up [rows_right $placed $first [expr {$row_count - 1}]]
+            set down [rows_right $placed 0 $last]
+            if {$down < $up} {
+                set y1 0.0
+                set reach $down
+            } else {
+                set y2 $cell_top
+                set reach $up
+            }
+        } else {
+            set reach [rows_right $placed $first $last]
+        }
+        set x [expr {ceil(($reach + 1.5) / $track_pitch) * $track_pitch}]
+        while {1} {
+            set free 1
+            foreach used $taken {
+                lassign $used ux uy1 uy2
+                if {abs($ux - $x) < 0.01 && $y1 < $uy2 + 1.0 && $y2 > $uy1 - 1.0} {set free 0; break}
+            }
+            if {$free} break
+            set x [expr {$x + $track_pitch}]
+        }
+        lappend taken [list $x $y1 $y2]
+        dict set spines $net [list $x $y1 $y2]
+    }
+
+    load $cell
+    set half_strap [expr {$strap_width / 2.0}]
+    set half_track [expr {$track_width / 2.0}]
+
+    # devices, taps, wells, straps
+    set row_index 0
+    foreach row $placed origin $row_y {
+        lassign $row instances shapes terminals
+        foreach instance $instances {
+            lassign $instance name orientation px py
+            set py [expr {$origin + $py}]
+            box values [snap $px] [snap $py] [snap $px] [snap $py]
+            if {$orientation == 0} {
+                getcell $name child 0 0
+            } else {
+                getcell $name $orientation child 0 0
+            }
+        }
+        foreach shape $shapes {
+            lassign $shape layer x1 y1 x2 y2
+            rect $layer $x1 [expr {$origin + $y1}] $x2 [expr {$origin + $y2}]
+        }
+        foreach terminal $terminals {
+            lassign $terminal net sx sy layer direction
+            set sy [expr {$origin + $sy}]
+            if {$direction eq "up"} {
+                set track [dict get $track_y [list [expr {$row_index + 1}] low $net]]
+            } else {
+                set track [dict get $track_y [list $row_index high $net]]
+            }
+            rect m3 [expr {$sx - $half_strap}] [expr {min($sy, $track) - 0.16}] [expr {$sx + $half_strap}] [expr {max($sy, $track) + 0.16}]
+            if {$layer eq "m2"} {square via2 $sx $sy 0.2}
+            lappend track_vias [list $sx $track]
+        }
+        incr row_index
+    }
+
+    # tracks and spines
+    dict for {key span} $tracks {
+        lassign $key channel half net
+        lassign $span x1 x2
+        set ty [dict get $track_y $key]
+        if {[dict exists $spines $net]} {set x2 [lindex [dict get $spines $net] 0]}
+        rect m2 [expr {$x1 - 0.3}] [expr {$ty - $half_track}] [expr {$x2 + 0.3}] [expr {$ty + $half_track}]
+    }
+    dict for {net spine} $spines {
+        lassign $spine sx y1 y2
+        rect m3 [expr {$sx - $half_strap}] [expr {$y1 - 0.16}] [expr {$sx + $half_strap}] [expr {$y2 + 0.16}]
+        foreach key [dict get $net_tracks $net] {lappend track_vias [list $sx [dict get $track_y $key]]}
+    }
+    foreach point $track_vias {
+        lassign $point vx vy
+        square via2 $vx $vy 0.2
+    }
+
+    # ports at the spine ends on the cell edge, in the order of the schematic
+    set index 0
+    foreach net $ports {
+        lassign [dict get $spines $net] sx y1 y2
+        set y [expr {$y1 == 0.0 ? 0.0 : $cell_top - 0.4}]
+        box values [snap [expr {$sx - $half_strap}]] [snap $y] [snap [expr {$sx + $half_strap}]] [snap [expr {$y + 0.4}]]
+        label $net c m3
+        port make [incr index]
+    }
+
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "%s: %.1f x %.1f um" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    gds write $output/$cell.gds
+    add_extblock $output/$cell.gds
+}
+
+# woltam_bias
+# name {type {drain gate source body} w l fingers}, {type {plus minus} w l} for rppd and mim
+
+set devices {
+    MNC0 {n {IBIAS VCN N0 VSS} 32 2 4}
+    MN0  {n {N0 IBIAS VSS VSS} 8 4 4}
+    MNC1 {n {IB1 VCN N1 VSS} 8 2 1}
+    MN1  {n {N1 IBIAS VSS VSS} 2 4 1}
+    MNC2 {n {IU VCN N2 VSS} 128 2 16}
+    MN2  {n {N2 IBIAS VSS VSS} 32 4 16}
+    MNC3 {n {PG VCN N3 VSS} 32 2 4}
+    MN3  {n {N3 IBIAS VSS VSS} 8 4 4}
+    MN4  {n {VCP IBIAS VSS VSS} 2 4 1}
+    MN5  {n {LVL IBIAS VSS VSS} 4 4 2}
+    MNB  {n {VCN VCN VSS VSS} 1 6 1}
+    MSU  {n {IBIAS IBIAS VCN VSS} 1 1 1}
+    MB   {n {VDD LVLG LVL VSS} 8 1 1}
+    M1R  {n {DR VFG LVL VSS} 8 1 1}
+    MP0  {p {P0 PG VDD VDD} 16 4 4}
+    MPC0 {p {PG VCP P0 VDD} 64 2 4}
+    MP1  {p {P1 PG VDD VDD} 16 4 4}
+    MPC1 {p {IR VCP P1 VDD} 64 2 4}
+    MP2  {p {P2 PG VDD VDD} 4 4 1}
+    MPC2 {p {VFG VCP P2 VDD} 16 2 1}
+    MP3  {p {P3 PG VDD VDD} 4 4 1}
+    MPC3 {p {LVLG VCP P3 VDD} 16 2 1}
+    MP4  {p {VCN PG VDD VDD} 4 4 1}
+    MPB  {p {VCP VCP VDD VDD} 2 3 1}
+    MPL  {p {VSS VSS LVLG LVLG} 10.5 4 1}
+    XRS  {rppd {VFG DR} 0.5 35}
+    XCF  {mim {VFG VSS} 18.3 18.3}
+}
+
+# mirrors and cascodes each in a row symmetric about its middle
+set rows {
+    {n VSS {dummy:MN0 MN2*2 MN0*1 MN3*1 MN2*2 MN0*1 MN3*1 MN2*2 MN5*1 MN2*2 MN1 MN4 MN2*2 MN5*1 MN2*2 MN3*1 MN0*1 MN2*2 MN3*1 MN0*1 MN2*2 dummy:MN0 MNB}}
+    {n VSS {dummy:MNC0 MNC2*2 MNC0*1 MNC3*1 MNC2*2 MNC0*1 MNC3*1 MNC2*2 MNC2*2 MNC1 MNC2*2 MNC2*2 MNC3*1 MNC0*1 MNC2*2 MNC3*1 MNC0*1 MNC2*2 dummy:MNC0 MB M1R MSU}}
+    {p VDD {dummy:MP0 MP0*1 MP1*1 MP0*1 MP1*1 MP2 MP4 MP3 MP1*1 MP0*1 MP1*1 MP0*1 dummy:MP0 MPB}}
+    {p VDD {dummy:MPC0 MPC0*1 MPC1*1 MPC0*1 MPC1*1 MPC2 MPC3 MPC1*1 MPC0*1 MPC1*1 MPC0*1 dummy:MPC0}}
+    {p LVLG {MPL}}
+    {c {} {XRS XCF}}
+}
+draw_cell woltam_bias $devices $rows {VDD VSS IBIAS VFG IB1 IU IR}
+
+# woltam_vtoi
+set devices {
+    XRIN {rppd_matched {VIN X} 1 128.2}
+    MPD  {p {IB1 IB1 VDD VDD} 4.5 8 1}
+    MPS  {p {DRV IB1 VDD VDD} 4.5 8 1}
+    M1   {n {DRV VFG X VSS} 8 1 2}
+    M2   {n {X GATE VSS VSS} 8 8 2}
+    MM   {n {Y GATE VSS VSS} 8 8 2}
+    MC   {n {IM CASGATE Y VSS} 24 1 4}
+    MPT  {p {TAIL IB1 VDD VDD} 2 4 1}
+    MPA  {p {CASDRV Y TAIL VDD} 4 1 1}
+    MPB  {p {LOAD X TAIL VDD} 4 1 1}
+    MNA  {n {CASDRV LOAD VSS VSS} 1 6 1}
+    MNB  {n {LOAD LOAD VSS VSS} 1 6 1}
+    XCC  {mim {GATE VSS} 20 20}
+}
+set rows {
+    {n VSS {dummy:M2 M2*1 MM*1 MM*1 M2*1 dummy:M2 M1 MC dummy:MNA MNA MNB dummy:MNA}}
+    {p VDD {dummy:MPD MPD MPS dummy:MPD MPT dummy:MPA MPA MPB dummy:MPA}}
+    {c {} {XRIN}}
+    {c {} {XCC}}
+}
+draw_cell woltam_vtoi $devices $rows {VDD VSS VIN IM DRV GATE VFG IB1 CASDRV CASGATE}
+
+# woltam_idc
+
+set devices {
+    MZS   {p {NZP PREB VDD VDD} 20 0.13 4}
+    MZP   {p {VI VI NZP VDD} 20 0.13 4}
+    MZN   {n {VI VI NZN VSS} 10 0.13 2}
+    MZE   {n {NZN PRE VSS VSS} 10 0.13 2}
+    MSTP  {p {STEP PREB VDD VDD} 2 0.13 1}
+    MSTN  {n {STEP PREB VSS VSS} 1 0.13 1}
+    MR0   {n {IR IR VSS VSS} 4 2 1}
+    MR1   {n {SNK IR VSS VSS} 4 2 1}
+    MR2   {n {SNK IR VSS VSS} 4 2 1}
+    MR3   {n {SNK IR VSS VSS} 4 2 1}
+    MR4   {n {SNK IR VSS VSS} 4 2 1}
+    MSA   {n {PL CLKP SNK VSS} 2 0.13 1}
+    MSB   {n {VDD CLKB SNK VSS} 2 0.13 1}
+    MSP   {p {PL CLKP VDD VDD} 8 0.13 2}
+    MIBP  {p {CLKB CLKP VDD VDD} 2 0.13 1}
+    MIBN  {n {CLKB CLKP VSS VSS} 1 0.13 1}
+    MDP   {p {DET DI VDD VDD} 8 1 1}
+    MDN   {n {DET DI VSS VSS} 1.6 1 1}
+    M2P   {p {DET2 DET VDD VDD} 1 0.13 1}
+    M2N   {n {DET2 DET VSS VSS} 0.5 0.13 1}
+    M3P   {p {CROSSED DET2 VDD VDD} 2 0.13 1}
+    M3N   {n {CROSSED DET2 VSS VSS} 1 0.13 1}
+    MDCN  {n {VI TESTB DI VSS} 1 0.13 1}
+    MDCP  {p {DI TEST VI VDD} 1 0.13 1}
+    MAZN  {n {DI PRE DET VSS} 0.5 0.13 1}
+    MAZP  {p {DET PREB DI VDD} 0.5 0.13 1}
+    MTP   {p {TESTB TEST VDD VDD} 1 0.13 1}
+    MTN   {n {TESTB TEST VSS VSS} 0.5 0.13 1}
+    MPP   {p {PREB PRE VDD VDD} 1 0.13 1}
+    MPN   {n {PREB PRE VSS VSS} 0.5 0.13 1}
+    MNA1P {p {TM2N TEST VDD VDD} 1 0.13 1}
+    MNA2P {p {TM2N CLKP VDD VDD} 1 0.13 1}
+    MNA1N {n {TM2N TEST NA1 VSS} 1 0.13 1}
+    MNA2N {n {NA1 CLKP VSS VSS} 1 0.13 1}
+    MTMP  {p {TM2 TM2N VDD VDD} 1 0.13 1}
+    MTMN  {n {TM2 TM2N VSS VSS} 0.5 0.13 1}
+    SM1   {n {VI TM2N IM VSS} 4 0.13 1}
+    SM2   {n {VDUM TM2 IM VSS} 4 0.13 1}
+    MDUM  {p {VDUM VDUM VDD VDD} 3.5 1 1}
+    MRZS  {p {RZP PREB VDD VDD} 4 0.13 1}
+    MRZP  {p {DI DI RZP VDD} 10 1 2}
+    MRZN  {n {DI DI RZN VSS} 2 1 1}
+    MRZE  {n {RZN PRE VSS VSS} 2 0.13 1}
+    C1    {mim {VI VSS} 26.4 26.4}
+    C2    {mim {VI VSS} 26.4 26.4}
+    C3    {mim {VI VSS} 26.4 26.4}
+    C4    {mim {VI VSS} 26.4 26.4}
+    C5    {mim {VI PL} 26.4 26.4}
+    C6    {mim {VI PL} 26.4 26.4}
+    C7    {mim {VI STEP} 12 12}
+    C8    {mim {VI DI} 12 12}
+}
+set rows {
+    {n VSS {dummy:MR0 MR1 MR2 MR0 MR3 MR4 dummy:MR0 MZN MZE MSTN MSA MSB MIBN MDN M2N M3N MDCN MAZN MTN MPN MNA1N MNA2N MTMN SM1 SM2 MRZN MRZE}}
+    {p VDD {MZS MZP MSTP MSP MIBP MDP M2P M3P MDCP MAZP MTP MPP MNA1P MNA2P MTMP MDUM MRZS MRZP}}
+    {c {} {C1 C2 C3 C4 C5 C6 C7 C8}}
+}
+draw_cell woltam_idc $devices $rows {VDD VSS VI IM IR CLKP PRE TEST CROSSED}
+
+# woltam_fbarray
+
+set devices {
+    MM       {p {IREF IREF VDD VDD} 200 10 16}
+    MDUMMYL  {p {VDD VDD VDD VDD} 50 10 4}
+    MDUMMYR  {p {VDD VDD VDD VDD} 50 10 4}
+    MDUMP    {n {DUMP DUMP VSS VSS} 4 1 1}
+}
+for {set unit 0} {$unit < 7} {incr unit} {
+    dict set devices MU$unit  [list p [list DRAIN$unit IREF VDD VDD] 50 10 4]
+    dict set devices MS$unit  [list p [list VI SELB$unit DRAIN$unit VDD] 6 0.13 1]
+    dict set devices MD$unit  [list p [list DUMP SEL$unit DRAIN$unit VDD] 6 0.13 1]
+    dict set devices MPA$unit [list p [list SELB$unit WIN VDD VDD] 0.84 0.13 1]
+    dict set devices MPB$unit [list p [list SELB$unit FB$unit VDD VDD] 0.84 0.13 1]
+    dict set devices MNA$unit [list n [list SELB$unit WIN STACK$unit VSS] 1 0.13 1]
+    dict set devices MNB$unit [list n [list STACK$unit FB$unit VSS VSS] 1 0.13 1]
+    dict set devices MPI$unit [list p [list SEL$unit SELB$unit VDD VDD] 1.12 0.13 1]
+    dict set devices MNI$unit [list n [list SEL$unit SELB$unit VSS VSS] 0.74 0.13 1]
+}
+
+# units and master in two rows, one the mirror of the other, so that all share one centroid
+set logic_n {}
+set logic_p {}
+for {set unit 0} {$unit < 7} {incr unit} {
+    lappend logic_n MNA$unit MNB$unit MNI$unit
+    lappend logic_p MPA$unit MPB$unit MPI$unit MS$unit MD$unit
+}
+lappend logic_n MDUMP
+set array {MM*2 MU0*2 MU1*2 MM*2 MU2*2 MU3*2 MU4*2 MM*2 MU5*2 MU6*2 MM*2}
+set rows [list \
+    [list n VSS $logic_n] \
+    [list p VDD $logic_p] \
+    [list p VDD [concat MDUMMYL*2 $array MDUMMYR*2]] \
+    [list p VDD [concat MDUMMYL*2 [lreverse $array] MDUMMYR*2]]]
+draw_cell woltam_fbarray $devices $rows {VDD VSS IREF WIN FB0 FB1 FB2 FB3 FB4 FB5 FB6 VI}
+
+quit -noprompt
