@@ -1,13 +1,16 @@
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
 ANALOG := woltam_bias woltam_vtoi woltam_idc woltam_fbarray woltam_gro
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
+CORE := woltam_bias woltam_vtoi woltam_idc woltam_fbarray
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists sim check test signoff gro noise clean
+.PHONY: all netlists layout plot sim check test signoff gro noise crossings sine clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(ANALOG:%=$(NETLIST)/%.spice)
 
@@ -17,13 +20,21 @@ $(NETLIST)/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o $(abspath $(NETLIST)) $<
 	@grep -q '^\.subckt $*' $@
 
+layout: netlists
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/woltam_core.tcl < /dev/null > build/layout/magic.log
+
+# doc/woltam_core.png, committed
+plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 sim: netlists
 	tclsh scripts/sim.tcl
 
 test: netlists
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
@@ -31,11 +42,19 @@ check: test signoff
 gro: netlists
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/woltam.toml gro --corner $$corner > build/gro_$$corner.log || exit 1; \
-		echo "$$corner $$(grep -oE '[ ,](k|i_ref_ua|edges_after_reset)=[^,]*' build/gro_$$corner.log | tr -d ',' | tr '\n' ' ')"; \
+		echo "$$corner $$(grep -oE '[ ,](k|steps_max|q_ref_ratio|i_ref_ua|edges_after_reset)=[^,]*' build/gro_$$corner.log | tr -d ',' | tr '\n' ' ')"; \
 	done
 
 noise: netlists
 	signoff sim signoff/woltam.toml noise --corner tt | grep -oE 'vtoi_uvrms=[^,]*'
+
+# once before the corners close, outside CI
+crossings: netlists
+	signoff sim crossings/woltam_crossings.toml gro startup timing vtc fvf cascode fbarray --out build/crossings
+
+# tt, -6 dBFS sine over 256 measured clocks, about an hour of one core
+sine: netlists
+	tclsh scripts/sine.tcl
 
 clean:
 	rm -rf build

@@ -7,10 +7,11 @@ vsrc src 0 {vin}
 rsrc src vin 50
 csrc vin 0 2p
 
-vclk clkr 0 pulse(0 {vdd} 0.6u 100p 100p 12.4n 25n)
+* start as in conv
+vclk clkr 0 pulse(0 {vdd} 400n 100p 100p 12.4n 25n)
 xclkbuf clkb clkr vdd 0 sg13g2_buf_2
 rclk clkb clk 50
-vrst rstr 0 pwl(0 0 0.6u 0 0.6001u {vdd})
+vrst rstr 0 pwl(0 0 900n 0 900.1n {vdd})
 rrst rstr rst_n 100
 xtestbuf test vdd vdd 0 sg13g2_buf_1
 
@@ -24,22 +25,22 @@ ccode4 code4 0 5f
 ccode5 code5 0 5f
 ccode6 code6 0 5f
 
-.save v(supply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-* the clock stays stopped for the first 0.6 us of the supply ramp. The clock starts and reset ends there, then
-* 8 clocks are discarded while the oscillator reference comes up (within about 5 %, alike at every level) and
-* 16 are counted. The count is scaled by four to the 64-clock window of the test logic, so that each run stays
-* within 15 minutes on the stock ngspice.
-.tran 0.2n 1210n
+.save v(supply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xdut.vi)
+.tran 0.2n 2525n
 
 .control
 run
 let period = 25n
 let vdd = v(supply)[length(v(supply)) - 1]
 let half = vdd/2
-let start = 0.6u + 8*period + period/2
+
+* popcount(CODE) over the 64 clocks from reset, since V_i is preset every clock
+let start = 900n + period/2
 let n = 0
 let count = 0
-while n < 16
+let first = 0
+let last = 0
+while n < 64
   let tread = start + n*period + 20n
   meas tran b0 find v(code0) at=$&tread
   meas tran b1 find v(code1) at=$&tread
@@ -48,10 +49,21 @@ while n < 16
   meas tran b4 find v(code4) at=$&tread
   meas tran b5 find v(code5) at=$&tread
   meas tran b6 find v(code6) at=$&tread
-  let count = count + (b0 gt half) + (b1 gt half) + (b2 gt half) + (b3 gt half) + (b4 gt half) + (b5 gt half) + (b6 gt half)
+  let y = (b0 gt half) + (b1 gt half) + (b2 gt half) + (b3 gt half) + (b4 gt half) + (b5 gt half) + (b6 gt half)
+  let count = count + y
+  if n < 16
+    let first = first + y
+  end
+  if n > 47
+    let last = last + y
+  end
   let n = n + 1
 end
-let count64 = 4*count
-echo "count16 = $&count"
-echo "count = $&count64"
+
+* settled start: the first and last 16 clocks of the window count alike
+let drift = last - first
+echo "count_first16 = $&first"
+echo "count_last16 = $&last"
+echo "count = $&count"
+rusage time totiter traniter tranpoints
 .endc

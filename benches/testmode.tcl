@@ -92,7 +92,15 @@ proc testmode::main {} {
             puts stderr "testmode: vin = $level: $count (see $folder/run.log)"
             exit 1
         }
-        puts [format "count_%03d = %d" [expr {round($level * 1000)}] [expr {int($count)}]]
+        set tag [format %03d [expr {round($level * 1000)}]]
+        puts [format "count_%s = %d" $tag [expr {int($count)}]]
+        set log [read_file [file join $folder run.log]]
+        if {[regexp -line {^count_first16 = (\S+)$} $log -> first] && [regexp -line {^count_last16 = (\S+)$} $log -> last]} {
+            puts [format "drift_%s = %d" $tag [expr {int($last - $first)}]]
+        } else {
+            puts stderr "testmode: vin = $level: no first and last 16-clock counts"
+            exit 1
+        }
         lappend counts $count
     }
     lassign [figures $levels $counts] monotonic slope

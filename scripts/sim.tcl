@@ -1,27 +1,27 @@
-# the converter at typical: one conv run a level, side by side
+# the converter at typical: one signoff sim call, the three levels side by side
 
-set levels {0.55 0.65 0.75}
-set runs {}
-foreach level $levels {
-    set log [file join build sim conv_$level.log]
-    file mkdir [file dirname $log]
-    set pipe [open "|signoff sim signoff/woltam.toml conv --corner tt --at vin=$level 2>@1" r]
-    lappend runs $level $pipe $log
+set out build/sim
+file mkdir $out
+set command [list signoff sim signoff/woltam.toml conv --corner tt --at vin=0.55,0.65,0.75 --out $out]
+if {[catch {exec {*}$command 2>@1} text]} {
+    puts stderr "sim: signoff sim failed: $text"
+    exit 1
 }
 
 set failed 0
-foreach {level pipe log} $runs {
-    set text [read $pipe]
-    if {[catch {close $pipe} message]} {
-        puts stderr "sim: conv at vin = $level failed: $message"
+foreach level {0.55 0.65 0.75} {
+    set log [file join $out spec conv tt_vin_$level run.log]
+    if {![file readable $log]} {
+        puts stderr "sim: no log for vin = $level"
         set failed 1
+        continue
     }
-    set handle [open $log w]
-    puts -nonewline $handle $text
+    set handle [open $log]
+    set run [read $handle]
     close $handle
     set figures {}
-    foreach name {mean_code code_error_pct power_uw fb_late} {
-        if {[regexp "\[ ,\]$name=(\[^,\\s\]+)" $text -> value]} {
+    foreach name {mean_code code_error_pct q_u_mv power_uw fb_late} {
+        if {[regexp -line "^$name = (\\S+)$" $run -> value]} {
             lappend figures "$name $value"
         } else {
             lappend figures "$name missing"

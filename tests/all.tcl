@@ -3,7 +3,8 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set ::project [file dirname $here]
-configure -verbose {} -testdir $here
+file mkdir [file join $::project build tests]
+configure -verbose {} -testdir $here -tmpdir [file join $::project build tests]
 
 set total 0
 set failed 0
