@@ -20,8 +20,10 @@ $(NETLIST)/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o $(abspath $(NETLIST)) $<
 	@grep -q '^\.subckt $*' $@
 
+# the LVS references leave out the schematics' estimated wire loads, which the drawn wiring replaces
 layout: netlists
-	@mkdir -p build/layout
+	@mkdir -p build/layout/schematic
+	@for cell in $(CORE); do sed '/ cparasitic /d' $(NETLIST)/$$cell.spice > build/layout/schematic/$$cell.spice; done
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/woltam_core.tcl < /dev/null > build/layout/magic.log
 
 # doc/woltam_core.png, committed

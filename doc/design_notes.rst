@@ -151,3 +151,113 @@ Loose tolerance
    reltol 1e-3 in the whole-converter decks nearly halved their cost, but 5 of 9 conv runs then stopped with
    "timestep too small" in a standard cell about 30 clocks in. The decks are back at the configuration's
    reltol 1e-4, and the conv and testmode windows were shortened instead.
+
+Slow corner, start-up and cost
+------------------------------
+
+The entries below were met while the loop was taken to the slow corner and the core was drawn. Figures come
+from schematic block benches unless the run is named.
+
+Window line at ss_cold
+   The window opened 2.84 ns after CLK fall at ss_cold (2.09 ns at tt) in a stimulus that steps the code
+   between 7 and 0, and the fb bus settled at 2.15 ns, so the line could not simply be shortened. Most of the
+   fb path was the sampling delay cell, which put SCLK 0.86 ns after CLK fall while the oscillator gate closes
+   at 0.37 ns. SCLK now comes from the input inverter through one buffer (0.42 ns at ss_cold), and the window
+   line is four inverter and delay-cell pairs and two inverters. The ``timing`` bench reads t_f of 1.39, 1.94
+   and 1.11 ns and 0.36, 0.28 and 0.38 ns from the last fb bit to the window at tt, ss_cold and ff_hot.
+
+RC window line
+   Two matched rppd and MIM stages were tried in place of the delay cells, since they switch fewer nodes (a
+   third fewer time points in the timing stimulus). Their delay grew 1.6 times from tt to ss_cold, more than the
+   fb path's 1.55, so no size met t_f of 2.0 ns at ss_cold with the 0.2 ns guard at tt. The delay cells grow
+   1.33 times and were kept.
+
+Clocks in reset
+   A whole-converter clock with RST_N low cost as much as a converting one (about 18 CPU-s at tt), since the
+   window line, the sampler's clock tree and the reference pump still switch. The benches now keep the clock
+   stopped for the first 600 ns and run it for 12 clocks in reset, which the oscillator reference needs.
+
+Looser tolerance on the charge-corrected mean
+   With reltol 1e-3 a conv run at tt and 0.65 V took 162 s against 470 s, but it counted 59 codes in 16 clocks
+   against 49, and the unit step read from the run fell from 20.1 to 12.1 mV, since V_i integrates every
+   error of the integration. reltol 1e-3 with KLU stopped with "timestep too small" at RST_N. Both were
+   dropped and the decks keep reltol 1e-4.
+
+Steering switch of I_m
+   The 1/0.13 NMOS that carries I_m into V_i held the output cascode's drain 60 to 110 mV below V_i at ss_cold.
+   It is now 4 um wide, about 15 mV at ss_cold.
+
+Bias start-up
+   From a supply ramp the cascode gate VCN waits for the PMOS mirror, which waits for the NMOS cascodes. IBIAS
+   rose to 3.2 to 3.9 V and the bias came up only about 350 ns into the ramp, with I_m 52 % low at 500 ns. A
+   weak PMOS leak into VCN did not help and an NMOS follower overshot VCN to 0.97 V. MSU, a diode from IBIAS to
+   VCN that is off once IBIAS sits below VCN, now starts the bias, and the VCN and VCP legs run at 2.5 uA.
+
+IB1 filter
+   The 2 pF filter from VDD to IB1 slewed at 2.5 uA and left I_m 0.6 % low at 500 ns even at 0.5 pF. It was
+   removed, and with the faster bias I_m is within 0.02 % of its final value at 500 ns at every corner.
+
+Feedback gate line
+   The seven units and the master present about 32 pF to a master of gm 84 uS, a time constant near 390 ns.
+   The master is now four units wide and fed 40 uA, which brings Q_u within 2.0 to 2.6 % at 500 ns and
+   within 0.05 % by 1 us. Reaching 0.05 % by 500 ns needs about 0.6 mS on the line or units of a quarter of the
+   gate area, which would raise the unit sigma to about 0.17 %. The benches start the clock at 600 ns and
+   measure from 1 us.
+
+Unit charge against V_i
+   Q_u falls 3.9 % between V_i of 0.45 and 0.65 V at tt. A unit cascode (10/0.5, ideal bias) reduced it to
+   2.2 %, and a dump node forced to V_i as well to +0.7 %, so the dump node's level is the main term and the
+   switch's channel charge the rest. Neither is in the schematic yet (unit_charge_swing is pending).
+
+Follower headroom
+   V_DS of M2 equals V_X, and V_DS of M1 equals V_GS of M2 less V_X, so widening M2 starves M1. M2 and MM at
+   24/8 with M1 24/1 left M1 128 mV short, M2 at 8/8 with M1 at 24 left M1 38 mV and M2 96 mV short, and M2 and
+   MM at 8/12 with M1 at 32 left M2 172 mV short. A level shift between the follower's drive and its gate is
+   needed. The sizes were left as they were (saturation_margin is pending).
+
+Noise of the array and bias
+   With the array included the estimate from ``.noise`` reads 162 uV rms in 1 MHz at tt (V-to-I 102, array
+   126). The largest terms are the bias devices MN0 and MN2, the array master and each conducting unit. Lower
+   gm/I in those devices and a filter on the unit gate line are the next steps (input_noise is pending).
+
+Reference charge at ss_cold
+   The pump's switches sit near 0.57 V. At ss and -40 C the PMOS switch is in weak inversion there, so the pump
+   falls 27 to 41 mV short of the master and dummy and delivers C_ref (VDD - 82 mV), 0.920 of C_ref x VDD.
+   Switches four times wider gave 0.890 and half as wide 0.871. Master and dummy near 0.2 to 0.3 V with NMOS
+   switches, and more holding capacitance against the 118 mV ripple, are the proposed fix (reference_charge and
+   gro_k are pending).
+
+Oscillator stages at ss_cold
+   Driving each starved pair from the buffered PH node gave K of 5.75 at ss_cold and 7.4 at tt. At 1.08 V and
+   -40 C the two thresholds add up to nearly VDD, so any mid-rail detector on the slow stage ramp is weak, and
+   the ratio to tt got worse. It was not adopted.
+
+Reference settling
+   After the clock starts the reference error falls about three times every 100 ns, and at the first measured
+   clock it is 1.9, 1.2 and 2.7 % from its settled value at tt, ss_cold and ff_hot (``startup``). The slow pole
+   has not been found (reference_startup is pending).
+
+Operating point of the gro bench
+   With woltam_clkgen in the deck no operating point was found at ss_cold, and the bench now starts with
+   ``uic``. The third ring then starts with seven edges instead of the three set by ``.ic``, and reset still
+   leaves one.
+
+Layout
+------
+
+rppd in Magic's GDS
+   Magic writes rppd without the EXTBlock layer, so neither DRC nor LVS saw a resistor. The layout script has
+   KLayout copy each bar's SalBlock onto EXTBlock after Magic writes the GDS.
+
+Small metal shapes
+   The generators' Metal2 pads on 0.13 um gates and narrow drains are below the Metal2 minimum area, and the
+   contact heads of multi-finger 0.13 um devices sit closer than the metal spacing. Every terminal gets a
+   Metal2 tail, short-gate devices are drawn one finger a piece, and gate and source or drain vias are offset.
+
+Wiring of the common-centroid rows
+   The first wiring ran every net that crosses several channels to a spine at the far right of the cell, which
+   gave 3.3 pF of wiring in woltam_fbarray. Spines now sit beside the rows they pass (1.95 pF). The unit drains
+   still carry 126 to 175 fF each against the 5 fF estimate, and V_i 193 fF in woltam_idc against 20 fF.
+
+Repeatable GDS
+   KLayout wrote time stamps into the GDS, so two runs differed. The script turns them off.

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was built, by reviewers who saw only the requirements and the plan.
-A second reading of the plan followed later. Each finding below is a failing case worked step by step through
-the plan, with nothing simulated. The last column names the test or run that now covers it, or the later work
-that will.
+A second reading of the plan followed later. Each finding of those two reviews is a failing case worked step by
+step through the plan, with nothing simulated. The first landing was then read and simulated block by block, and
+its findings (L1 to L13) were each seen in a simulation. The last column names the test or run that now covers
+each finding, or the later work that will.
 
 First review
 ------------
@@ -56,7 +57,8 @@ First review
      - Reset presets V_i to the detector threshold. The clock stays stopped for 1.8 us while the feedback
        units' gate line settles, then 16 clocks are discarded; the mean is charge corrected with V_i read at the
        end of P2.
-     - ``conv``.
+     - ``conv``: reset presets V_i, four clocks are discarded, and the mean is charge corrected with the unit
+       step taken from the same run.
    * - D7
      - Forcing the sorter output in test mode also forces CODE, so the count is the same at every level.
      - blocks testmode rows
@@ -71,18 +73,20 @@ First review
        within the preset pulse. A fixed MIM step then centres the P1 excursion, and the four forced units lift
        V_i above the threshold for the rest of P1. In P2 the I_m output is steered to a dummy node, so the count
        is linear in I_m.
-     - ``testmode`` rows; crossing runs come before the corners close.
+     - ``testmode`` rows at three corners from a supply ramp and reset. The crossing runs (``make crossings``)
+       hold block benches only, so no test-mode count has been taken at a crossing.
    * - D9
      - K follows 1/(C VDD), so the crossings move it outside 6.8 to 8.2.
      - blocks range at crossings
      - The ring is starved from a switched-MIM reference clocked by CLK.
      - Project row gro_k on the ``gro`` bench at every corner (``make gro`` prints it): 7.5 at tt, 7.6 at
-       ff_hot, 5.6 at ss_cold, which is pending. Crossing runs come before the corners close.
+       ff_hot, 5.6 at ss_cold, which is pending. ``make crossings`` runs the gro bench at the four crossings.
    * - D10
      - With a full-scale input the oscillator could start while feedback units still source.
      - costs margin at full scale
      - The oscillator gate is crossed AND P2 AND NOT window.
-     - ``conv`` at 0.75 V; the agreement run at 0.85 V comes with the model.
+     - ``conv`` at 0.75 and 0.85 V at every corner (rows fb_settled, dc_code_full_scale and
+       full_scale_settled) and the ``timing`` bench (window_delay, feedback_margin).
 
 Second review
 -------------
@@ -120,3 +124,91 @@ Second review
      - The mirror-side plate of C_ref starts and ends at the same V_GS while the other plate swings by VDD.
      - Project row gro_k. K no longer follows VDD, but ss_cold still reads 5.6 (pending), since the starved
        inverter conducts fully only past mid-rail at 1.08 V and -40 C.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss_cold the feedback window opened 2.62 ns after CLK fall and K was 5.6, so the quantizer topped out
+       near 4.4 steps a clock and the loop gain fell below 0.75.
+     - blocks sndr, testmode
+     - Sampling clock straight from the clock input, shorter window line: t_f 1.39, 1.94 and 1.11 ns. K is
+       unchanged (see the design notes on the oscillator stages).
+     - ``timing`` rows window_delay and feedback_margin; ``gro`` prints ``k`` and ``steps_max`` (row gro_k
+       pending at ss_cold).
+   * - L2
+     - The switched-MIM reference delivers 0.92 of C_ref x VDD at ss_cold.
+     - blocks gro_k
+     - Not mended: two switch sizes read worse. Master and dummy at a lower level with NMOS switches are the
+       proposed fix.
+     - ``gro`` prints ``q_ref_ratio``, row reference_charge (pending).
+   * - L3
+     - The feedback units' noise was left out of the estimate.
+     - costs sndr
+     - The estimate now holds the V-to-I, bias and array (162 uV rms at tt). Not yet mended.
+     - ``noise`` bench, an estimate from ``.noise``, row input_noise (pending).
+   * - L4
+     - At ff_hot and 0.45 V the follower device M1 leaves saturation.
+     - costs vtc_inl
+     - Not mended: three size changes each pushed M1 or M2 out of saturation; a level shift is needed.
+     - ``headroom`` bench, row saturation_margin in its own schematic configuration (pending).
+   * - L5
+     - The test-mode figures came from 16 clocks scaled by four after too short a start.
+     - test-mode rows on a stand-in
+     - 64 consecutive clocks, no scaling, after a start in which the reference and the unit gate line settle;
+       the bench prints the counts of the first and last 16 clocks.
+     - ``testmode`` rows at three corners.
+   * - L6
+     - XSM1 clamped the I_m node at ss_cold, and the regulated cascode's loop had no bench.
+     - costs dc_code; stability not shown
+     - XSM1 and XSM2 are 4 um wide; the cascode got loop-break ports.
+     - ``cascode`` bench, row cascode_phase_margin at both ends of the V_i swing.
+   * - L7
+     - conv counted the bias current twice in the power.
+     - reporting
+     - Power is the VDD current alone, which carries IBIAS.
+     - ``conv`` row power.
+   * - L8
+     - conv took q_u as a constant and printed neither the correction nor V_i.
+     - the mean may be right for the wrong reason
+     - q_u is the slope of V_i's change a clock against that clock's code in the same run; the correction term
+       and V_i at the first and last measured clock are printed.
+     - ``conv`` figures ``q_u_mv``, ``correction``, ``vi_first``, ``vi_last``.
+   * - L9
+     - Block benches drove ideal loads, and the SPICE blocks had no wire loads.
+     - block figures may not hold in the converter
+     - fbarray takes IREF from woltam_bias, vtc loads the V-to-I with woltam_idc, timing loads the fb bus with
+       woltam_fbarray, gro loads the ring with flip-flops. V_i, the loop's own node, is still driven by the vtc
+       and fbarray benches, and each says so. clkgen, sampler and thermo carry wire loads.
+     - ``vtc``, ``fbarray``, ``timing``, ``gro``.
+   * - L10
+     - ``make sim`` started three runs on one folder.
+     - the main command failed
+     - One ``signoff sim`` call with a sweep of three levels.
+     - ``make sim`` on a clean clone.
+   * - L11
+     - Pending reasons and this table named runs that did not cover their findings.
+     - records
+     - Rows D6, D8, D9 and D10 above and the pending list now name what was run.
+     - ``signoff/pending``, this table.
+   * - L12
+     - A clock cost about 17 CPU-s and CI about 6 CPU-h.
+     - blocks the CI check
+     - Shorter start (the clock stopped for 400 ns, not 1.8 us), fewer window-line stages. reltol 1e-3 moved the
+       code sum by 10 in 16 clocks and was not adopted. The whole run still takes more than 3 CPU-h (README).
+     - Cost table in the README; ``.ci/run`` prints its CPU and wall time.
+   * - L13
+     - Q_u falls as V_i rises, so the feedback charge carries a signal-dependent error.
+     - costs sfdr
+     - Not mended: trial netlists show the dump node's level as the main term.
+     - ``unitcharge`` prints ``q_u_low_fc``, ``q_u_high_fc``, row unit_charge_swing (pending); the model comes
+       next.

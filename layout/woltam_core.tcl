@@ -526,8 +526,8 @@ set devices {
     MSP   {p {PL CLKP VDD VDD} 8 0.13 2}
     MIBP  {p {CLKB CLKP VDD VDD} 2 0.13 1}
     MIBN  {n {CLKB CLKP VSS VSS} 1 0.13 1}
-    MDP   {p {DET DI VDD VDD} 8 1 1}
-    MDN   {n {DET DI VSS VSS} 1.6 1 1}
+    MDP   {p {DET DI VDD VDD} 2 1 1}
+    MDN   {n {DET DI VSS VSS} 0.4 1 1}
     M2P   {p {DET2 DET VDD VDD} 1 0.13 1}
     M2N   {n {DET2 DET VSS VSS} 0.5 0.13 1}
     M3P   {p {CROSSED DET2 VDD VDD} 2 0.13 1}

@@ -216,3 +216,10 @@ C {sg13g2_pr/cap_cmim.sym} 3400 -200 0 0 {name=CF model=cap_cmim w=18.3e-6 l=18.
 C {lab_pin.sym} 3400 -230 0 1 {name=l99 lab=VFG}
 C {lab_pin.sym} 3400 -170 0 1 {name=l100 lab=VSS}
 T {0.5p: holds vfg against kicks from x, settles by 500 ns} 3420 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3400 100 0 0 {name=CPL model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3400 70 0 1 {name=l101 lab=LVL}
+C {lab_pin.sym} 3400 130 0 1 {name=l102 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3600 100 0 0 {name=CPV model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3600 70 0 1 {name=l103 lab=VFG}
+C {lab_pin.sym} 3600 130 0 1 {name=l104 lab=VSS}
+T {wire load estimates} 3400 160 0 0 0.2 0.2 {}

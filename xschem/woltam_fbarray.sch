@@ -27,6 +27,9 @@ C {lab_pin.sym} -920 -400 0 0 {name=lmmg lab=IREF}
 C {lab_pin.sym} -880 -370 0 1 {name=lmmd lab=IREF}
 C {lab_pin.sym} -880 -400 0 1 {name=lmmb lab=VDD}
 T {master diode, four units at 40u: gate line settles in 1 us, not 2} -860 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -700 -400 0 0 {name=CIREF model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -700 -430 0 1 {name=lcirefa lab=IREF}
+C {lab_pin.sym} -700 -370 0 1 {name=lcirefb lab=VSS}
 T {bias line along the row} -680 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -200 0 0 {name=MDUMP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
@@ -36,8 +39,17 @@ C {lab_pin.sym} -920 -200 0 0 {name=lmdumpg lab=DUMP}
 C {lab_pin.sym} -880 -170 0 1 {name=lmdumps lab=VSS}
 C {lab_pin.sym} -880 -200 0 1 {name=lmdumpb lab=VSS}
 T {w=4u l=1u: dump near 0.57 v at 70 ua} -860 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -700 -200 0 0 {name=CDUMP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -700 -230 0 1 {name=lcdumpa lab=DUMP}
+C {lab_pin.sym} -700 -170 0 1 {name=lcdumpb lab=VSS}
 T {dump wire along the row} -680 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -900 0 0 0 {name=CVI model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -900 -30 0 1 {name=lcvia lab=VI}
+C {lab_pin.sym} -900 30 0 1 {name=lcvib lab=VSS}
 T {vi wire along the row} -880 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -700 0 0 0 {name=CWIN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -700 -30 0 1 {name=lcwina lab=WIN}
+C {lab_pin.sym} -700 30 0 1 {name=lcwinb lab=VSS}
 T {one window line to all drivers} -680 40 0 0 0.2 0.2 {}
 
 T {row end dummies} -400 -760 0 0 0.3 0.3 {}
@@ -67,6 +79,9 @@ C {lab_pin.sym} -20 -400 0 0 {name=lmu0g lab=IREF}
 C {lab_pin.sym} 20 -370 0 1 {name=lmu0d lab=DRAIN0}
 C {lab_pin.sym} 20 -400 0 1 {name=lmu0b lab=VDD}
 T {500 um2: sigma 0.03 %; w/l=5 keeps vsd knee near 0.3 v} 40 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 -400 0 0 {name=CD0 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 -430 0 1 {name=lcd0a lab=DRAIN0}
+C {lab_pin.sym} 400 -370 0 1 {name=lcd0b lab=VSS}
 T {drain wire to the pair} 420 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MS0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
@@ -142,6 +157,9 @@ C {lab_pin.sym} 580 -400 0 0 {name=lmu1g lab=IREF}
 C {lab_pin.sym} 620 -370 0 1 {name=lmu1d lab=DRAIN1}
 C {lab_pin.sym} 620 -400 0 1 {name=lmu1b lab=VDD}
 T {500 um2 for matching, as unit 0} 640 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 -400 0 0 {name=CD1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1000 -430 0 1 {name=lcd1a lab=DRAIN1}
+C {lab_pin.sym} 1000 -370 0 1 {name=lcd1b lab=VSS}
 T {drain wire to the pair} 1020 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MS1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
@@ -217,6 +235,9 @@ C {lab_pin.sym} 1180 -400 0 0 {name=lmu2g lab=IREF}
 C {lab_pin.sym} 1220 -370 0 1 {name=lmu2d lab=DRAIN2}
 C {lab_pin.sym} 1220 -400 0 1 {name=lmu2b lab=VDD}
 T {500 um2 for matching, as unit 0} 1240 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 -400 0 0 {name=CD2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 -430 0 1 {name=lcd2a lab=DRAIN2}
+C {lab_pin.sym} 1600 -370 0 1 {name=lcd2b lab=VSS}
 T {drain wire to the pair} 1620 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MS2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
@@ -292,6 +313,9 @@ C {lab_pin.sym} 1780 -400 0 0 {name=lmu3g lab=IREF}
 C {lab_pin.sym} 1820 -370 0 1 {name=lmu3d lab=DRAIN3}
 C {lab_pin.sym} 1820 -400 0 1 {name=lmu3b lab=VDD}
 T {500 um2 for matching, as unit 0} 1840 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 -400 0 0 {name=CD3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2200 -430 0 1 {name=lcd3a lab=DRAIN3}
+C {lab_pin.sym} 2200 -370 0 1 {name=lcd3b lab=VSS}
 T {drain wire to the pair} 2220 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MS3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
@@ -367,6 +391,9 @@ C {lab_pin.sym} 2380 -400 0 0 {name=lmu4g lab=IREF}
 C {lab_pin.sym} 2420 -370 0 1 {name=lmu4d lab=DRAIN4}
 C {lab_pin.sym} 2420 -400 0 1 {name=lmu4b lab=VDD}
 T {500 um2 for matching, as unit 0} 2440 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 -400 0 0 {name=CD4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2800 -430 0 1 {name=lcd4a lab=DRAIN4}
+C {lab_pin.sym} 2800 -370 0 1 {name=lcd4b lab=VSS}
 T {drain wire to the pair} 2820 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=MS4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
@@ -442,6 +469,9 @@ C {lab_pin.sym} 2980 -400 0 0 {name=lmu5g lab=IREF}
 C {lab_pin.sym} 3020 -370 0 1 {name=lmu5d lab=DRAIN5}
 C {lab_pin.sym} 3020 -400 0 1 {name=lmu5b lab=VDD}
 T {500 um2 for matching, as unit 0} 3040 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3400 -400 0 0 {name=CD5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3400 -430 0 1 {name=lcd5a lab=DRAIN5}
+C {lab_pin.sym} 3400 -370 0 1 {name=lcd5b lab=VSS}
 T {drain wire to the pair} 3420 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=MS5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
@@ -517,6 +547,9 @@ C {lab_pin.sym} 3580 -400 0 0 {name=lmu6g lab=IREF}
 C {lab_pin.sym} 3620 -370 0 1 {name=lmu6d lab=DRAIN6}
 C {lab_pin.sym} 3620 -400 0 1 {name=lmu6b lab=VDD}
 T {500 um2 for matching, as unit 0} 3640 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4000 -400 0 0 {name=CD6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4000 -430 0 1 {name=lcd6a lab=DRAIN6}
+C {lab_pin.sym} 4000 -370 0 1 {name=lcd6b lab=VSS}
 T {drain wire to the pair} 4020 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -200 0 0 {name=MS6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"

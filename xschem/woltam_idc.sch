@@ -62,6 +62,7 @@ C {lab_pin.sym} 980 900 0 0 {name=l118 lab=PREB}
 C {lab_pin.sym} 1020 930 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1020 900 0 1 {name=l120 lab=VSS}
 T {c_s load: the step falls over about 1 ns, after the auto-zero opens} 780 960 0 0 0.2 0.2 {}
+T {wire loads} -40 1390 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 60 0 0 {name=p3 lab=VI}
@@ -168,21 +169,21 @@ C {lab_pin.sym} 1820 270 0 1 {name=l53 lab=CLKB}
 C {lab_pin.sym} 1780 300 0 0 {name=l54 lab=CLKP}
 C {lab_pin.sym} 1820 330 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1820 300 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MDP l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MDP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.68u ps=16.68u}
+ad=0.68p as=0.68p pd=4.68u ps=4.68u}
 C {lab_pin.sym} 20 570 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l58 lab=DI}
 C {lab_pin.sym} 20 630 0 1 {name=l59 lab=DET}
 C {lab_pin.sym} 20 600 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MDN l=1u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MDN l=1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.544p as=0.544p pd=3.88u ps=3.88u}
+ad=0.136p as=0.136p pd=1.48u ps=1.48u}
 C {lab_pin.sym} 220 570 0 1 {name=l61 lab=DET}
 C {lab_pin.sym} 180 600 0 0 {name=l62 lab=DI}
 C {lab_pin.sym} 220 630 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 220 600 0 1 {name=l64 lab=VSS}
-T {long l: low crowbar current, trip near 0.55 V; 8/1.6 wide so that it resets in p1 through about 60 fF of drawn wiring} -20 640 0 0 0.2 0.2 {}
+T {long l: low crowbar current, trip near 0.55 V} -20 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
@@ -337,6 +338,27 @@ C {lab_pin.sym} 380 1200 0 0 {name=l162 lab=VDUM}
 C {lab_pin.sym} 420 1230 0 1 {name=l163 lab=VDUM}
 C {lab_pin.sym} 420 1200 0 1 {name=l164 lab=VDD}
 T {dummy near 0.6 V at 15 uA} 380 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 1 {name=l165 lab=VI}
+C {lab_pin.sym} 0 1530 0 1 {name=l166 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 100 1500 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 100 1470 0 1 {name=l167 lab=PL}
+C {lab_pin.sym} 100 1530 0 1 {name=l168 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 1470 0 1 {name=l169 lab=DI}
+C {lab_pin.sym} 200 1530 0 1 {name=l170 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 1500 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 1470 0 1 {name=l171 lab=DET}
+C {lab_pin.sym} 300 1530 0 1 {name=l172 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 1470 0 1 {name=l173 lab=CROSSED}
+C {lab_pin.sym} 400 1530 0 1 {name=l174 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 500 1500 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 500 1470 0 1 {name=l175 lab=IM}
+C {lab_pin.sym} 500 1530 0 1 {name=l176 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 1470 0 1 {name=l177 lab=SNK}
+C {lab_pin.sym} 600 1530 0 1 {name=l178 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MRZS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=1.36p as=1.36p pd=8.68u ps=8.68u}

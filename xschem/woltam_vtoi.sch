@@ -110,3 +110,19 @@ C {lab_pin.sym} 1480 0 0 0 {name=l46 lab=LOAD}
 C {lab_pin.sym} 1520 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l48 lab=VSS}
 T {w/l=1/6: diode near the cascode gate level, no systematic offset} 1240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -200 300 0 0 {name=CPX model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -200 270 0 1 {name=l49 lab=X}
+C {lab_pin.sym} -200 330 0 1 {name=l50 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CPG model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 270 0 1 {name=l51 lab=GATE}
+C {lab_pin.sym} 0 330 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CPD model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 200 270 0 1 {name=l53 lab=DRV}
+C {lab_pin.sym} 200 330 0 1 {name=l54 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=CPY model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 400 270 0 1 {name=l55 lab=Y}
+C {lab_pin.sym} 400 330 0 1 {name=l56 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CPM model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 270 0 1 {name=l57 lab=IM}
+C {lab_pin.sym} 600 330 0 1 {name=l58 lab=VSS}
+T {wire load estimates} -200 360 0 0 0.2 0.2 {}
