@@ -48,7 +48,7 @@ gro: netlists
 	done
 
 noise: netlists
-	signoff sim signoff/woltam.toml noise --corner tt | grep -oE 'vtoi_uvrms=[^,]*'
+	signoff sim signoff/woltam.toml noise --corner tt | grep -oE '(vtoi|array|total)_uvrms=[^,]*'
 
 # once before the corners close, outside CI
 crossings: netlists

@@ -234,13 +234,19 @@ Oscillator stages at ss_cold
 
 Reference settling
    After the clock starts the reference error falls about three times every 100 ns, and at the first measured
-   clock it is 1.9, 1.2 and 2.7 % from its settled value at tt, ss_cold and ff_hot (``startup``). The slow pole
-   has not been found (reference_startup is pending).
+   clock it is 1.9, 1.2 and 2.7 % from its settled value at tt, ss_cold and ff_hot (``startup`` with 16 clocks
+   before the first measured one). The slow pole has not been found. The benches now run 24 clocks before the
+   first measured one, which leaves 0.25 % at tt and 0.40 % at ff_hot in the same bench.
 
 Operating point of the gro bench
    With woltam_clkgen in the deck no operating point was found at ss_cold, and the bench now starts with
    ``uic``. The third ring then starts with seven edges instead of the three set by ``.ic``, and reset still
    leaves one.
+
+Dynamic linearity
+   ``make sine`` runs the converter at tt on a -6 dBFS sine at 312.5 kHz, coherent with 256 measured clocks,
+   and prints the second and third harmonics from a least-squares fit with the in-band floor of that estimate.
+   It takes about 300 clocks of one core and has not been run yet, so no harmonic of the transistors is known.
 
 Layout
 ------
@@ -261,3 +267,26 @@ Wiring of the common-centroid rows
 
 Repeatable GDS
    KLayout wrote time stamps into the GDS, so two runs differed. The script turns them off.
+
+Loop on the extracted integrator
+   With every drawn cell extracted, conv at tt and 0.65 V read codes up to 7 with V_i swinging over 0.42 to
+   0.56 V in a four- to five-clock cycle (7.4 to 8.6 % FS mean error, 70 mV of V_i change). The same run with
+   only woltam_idc from the schematic settled (codes up to 4, 5 mV), and with only woltam_fbarray from the
+   schematic it did not, so the extracted integrator causes it. Its detector nodes carry 54 fF (DET) and
+   108 fF (DI) of wiring against 2 fF estimated, and DET couples 21 fF to the second stage. A detector four
+   times wider (8/1 and 1.6/1) did not stop the cycle and was taken back, since it would also draw more crowbar
+   current. The integrator's wiring is to be redrawn short around the detector.
+
+Skew of the extracted array
+   The extracted woltam_fbarray reads 55 ps of window skew and an array INL of 0.93 % FS at tt without
+   mismatch (unit charges up to 2.2 % apart), since each unit's driver and drain wiring has its own length in
+   the track scheme. The unit drivers and drains need wiring of equal length.
+
+V_X of the extracted bias
+   The vtc bench on the extracted bias and V-to-I read V_X of 0.239, 0.208 and 0.257 V against 0.251, 0.222
+   and 0.269 V on the schematics. No cause was found yet. It moves the code by about 3.5 % FS at tt.
+
+Largest step of the fbarray bench
+   The array bench ran with a 5 ps largest step. At 20 ps its figures moved by 0.008 % FS in INL (0.935 to
+   0.927 % FS, extracted array at tt), 0.03 fC in Q_u and 0.7 ps in skew, and it runs about four times faster,
+   so 20 ps is used.

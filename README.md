@@ -21,72 +21,107 @@ VIN --[ vtoi: rppd, FVF ]--I_m--> V_i --[ idc: ramp, detector ]--crossed--> [ gr
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaf cells and SPICE standard-cell blocks, all
-transistors, with estimated wire loads) in one whole `signoff run signoff/woltam.toml` on a clean clone with
-the stock ngspice. In that run the three ss_cold conv runs passed the 45-minute bench limit then in force and
-gave no figure. They were run again on their own with `signoff sim` (the ss_cold conv figures below), and the
-limit is now 100 minutes. Nothing is extracted yet. The whole-converter figures come from the `conv` and
-`testmode` benches, one ngspice run for each corner and input level. Rows that are not met, or not built,
-stand in `signoff/pending`, which CI prints.
+The table gives the state of each row. Block figures come from `signoff sim` runs of the schematic netlists
+(xschem leaf cells with estimated wire loads, SPICE standard-cell blocks with estimated wire loads) made while
+this state was built, one corner a column (tt / ss_cold / ff_hot). Whole-converter figures come from the whole
+`signoff run` of `.ci/run` on a clean clone of this change, made before it was submitted, and the tt DC figures also from `make sim` on a clean clone. The core is
+drawn and passes DRC and LVS, but the converter is still simulated from the schematics (see the drawn core
+below). Rows that are not met stand in `signoff/pending`, which CI prints.
 
-| Figure | Specification | Result | Bench, corner, netlist |
+| Figure | Specification or row | Result | Bench, netlist |
 |---|---|---|---|
-| DC code error at 0.55 / 0.65 / 0.75 V | 5 % FS at tt | 2.49 / 2.77 / 3.29 % FS | conv, tt, schematic |
-| DC code error, untrimmed | 25 % FS | ss_cold 3.71 / 4.34 / 3.60, ff_hot 9.44 / 13.2 / 15.0 % FS | conv, schematic |
-| Supply power at 0.65 V | 0.5 mW at tt | 415 uW (VDD and the 10 uA IBIAS) | conv, tt, schematic |
-| Late feedback bits | none | none at any corner or level | conv, schematic |
-| Test-mode count over 0.45 to 0.85 V, 64 clocks (16 counted, times four) | strict rise | tt 128 to 180, ff_hot 112 to 172; ss_cold 172, 232, then 264 from 0.65 V up, not monotonic (pending) | testmode, schematic |
-| Test-mode slope ratio to tt | 0.75 to 1.25 | ff_hot 1.12 (152 against 136 counts/V); ss_cold 1.59 (216 counts/V, pending) | testmode, schematic |
-| VTC INL | 0.3 % FS | tt 0.023, ss_cold 0.117, ff_hot 0.240 % FS | vtc, schematic (the row is held to the extracted core, not drawn yet: pending) |
-| Feedback array INL, worst of 20 samples | 0.3 % FS | 0.108 % FS | fbarray, tt, 20 fixed seeds, schematic (extracted core pending) |
-| FVF phase margin | 45 deg | tt 84.9, ss_cold 84.1, ff_hot 86.1 deg | fvf, schematic |
-| V_X | 0.25 V +-25 mV | tt 0.251, ss_cold 0.222, ff_hot 0.269 V | vtc, schematic |
-| Oscillator K, steps in one P2 window | 6.8 to 8.2 | tt 7.5, ss_cold 5.6 (pending), ff_hot 7.6 | gro, schematic |
-| Input-referred noise of the V-to-I, 1 MHz | 100 uV rms | 98 uV rms, an estimate from `.noise` (first session) | noise, tt, schematic |
+| DC code error at 0.55 / 0.65 / 0.75 V | 5 % FS at tt | 2.32 / 1.88 / 1.39 % FS | conv, schematic |
+| DC code error, untrimmed | 25 % FS | ALL_DC | conv, schematic |
+| Code error at 0.45 / 0.85 V from reset | 25 % FS (project row) | FS_DC | conv, schematic |
+| V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | FS_VI | conv, schematic |
+| Supply power at 0.65 V | 0.5 mW at tt | 442 uW (VDD alone, which carries IBIAS) | conv, schematic |
+| Late feedback bits | none | LATE | conv, schematic |
+| Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | TM_COUNTS | testmode, schematic |
+| Test-mode slope ratio to tt | 0.75 to 1.25 | TM_RATIO | testmode, schematic |
+| VTC INL | 0.3 % FS | 0.008 / 0.048 / 0.244 % FS | vtc, schematic (extracted: see the drawn core) |
+| Feedback array INL, worst of 20 samples | 0.3 % FS | 0.151 % FS | fbarray, tt, 20 fixed seeds, schematic |
+| FVF phase margin | 45 deg | 84.8 / 84.0 / 86.0 deg | fvf, schematic |
+| Output cascode phase margin, both ends of the V_i swing | 45 deg | 51.5 / 51.9 / 51.6 deg | cascode, schematic |
+| Oscillator reference at the first measured clock | 1 % | 0.18 / 0.10 / 0.31 % | startup, schematic |
+| Oscillator K, steps in one P2 window | 6.8 to 8.2 (project row) | 7.5 / 5.6 / 7.6 (pending) | gro, schematic |
+| Most steps in one clock | | 6.75 / 4.85 / 7.0 | gro, schematic |
+| Reference charge against C_ref x VDD | 0.99 to 1.01 (project row) | 0.990 / 0.920 / 0.999 (pending) | gro, schematic |
+| Window delay t_f, margin from the last fb bit | 2.0 ns, 0.2 ns (project rows) | 1.39 / 1.94 / 1.11 ns, 0.36 / 0.28 / 0.38 ns | timing, schematic |
+| Unit charge change, V_i 0.45 to 0.65 V | 0.1 % (project row) | 3.9 % at tt (pending) | unitcharge, schematic |
+| Input-referred noise of V-to-I, bias and array, 1 MHz | 100 uV rms (project row) | 162 uV rms at tt, an estimate from `.noise` (pending) | noise, schematic |
+| Least V_DS - V_dsat of M1, M2, MM, MC | 30 mV (project row) | -71 / -28 / -127 mV (pending) | headroom, schematic |
+| V-to-I charge at 0.65 V, 10 mismatch samples | 4.2 % FS (project row) | -2.0 to +1.5 % FS | offset, tt, schematic |
+| V_X | 0.25 V +-25 mV | 0.251 / 0.222 / 0.269 V | vtc, schematic |
 | SNDR, SFDR | 48 dB, 50 dB | not built (pending) | model |
 | Model agreement | 1 % FS | not built (pending) | model and transistors |
 
-At tt every mean code reads 0.06 to 0.08 above the nominal transfer u = 2.9 + 6.0 (V_IN - 0.65 V). The unit
-charge falls as V_i rises (125 fC at tt from the fbarray bench), and V_i sits near 0.5 V while the window is
-open.
+The mean code is charge corrected: the unit step q_u is the slope of V_i's change over a clock (read at the end
+of P2) against that clock's code in the same run, and the mean is (sum of codes - (V_i,last - V_i,first)/q_u)
+over the 16 measured clocks. conv prints q_u, the correction and V_i at both ends.
+
+### Drawn core
+
+`layout/woltam_core.tcl` draws woltam_bias, woltam_vtoi, woltam_idc and woltam_fbarray with the kit's Magic
+device generators (`make layout`, written to `build/layout/`). Every cell has zero DRC errors and an LVS match in
+its own configuration of kind analog (`signoff/woltam_CELL.toml`), with one row on the cell alone.
+
+| Cell | Size | Area | Extracted wiring | Matching |
+|---|---|---|---|---|
+| woltam_bias | 166.7 x 128.8 um | 21,464 um2 | 953 fF | mirror rows interleaved, dummies at the ends |
+| woltam_vtoi | 138.5 x 75.8 um | 10,491 um2 | 360 fF | M2 and MM as M2 MM MM M2 between dummies, R_in with dummy bars |
+| woltam_idc | 202.7 x 96.8 um | 19,631 um2 | 686 fF | C1 to C6 in one row, MR0 between MR1 to MR4 |
+| woltam_fbarray | 297.5 x 124.1 um | 36,923 um2 | 2,331 fF | master and seven units in two mirrored rows on one centroid, dummies at both ends |
+
+The extracted cells were simulated with `signoff sim` runs of this change in which the converter's configuration
+held the four layout keys. The vtc bench on the extracted bias, V-to-I and integrator read an INL of 0.055,
+0.113 and 0.036 % FS and V_X of 0.239, 0.208 and 0.257 V (tt, ss_cold, ff_hot), so the VTC holds extracted, but
+V_X sits 12 to 14 mV below its schematic value. The wiring scheme (one track a net in each channel, a spine
+beside the rows) is too long for two cells: with the extracted woltam_idc the loop limit-cycles (conv at tt and
+0.65 V), and the extracted woltam_fbarray has 55 ps of window skew and an array INL of 0.93 % FS at tt without
+mismatch (fbarray). The converter's configuration therefore still simulates the schematics, and the extracted
+core stands in `signoff/pending`.
+
+![drawn core](doc/woltam_core.png)
 
 ## Use
 
     make sim      # the converter at typical: mean code and supply power at three input levels
     make check    # the project's own Tcl tests, then signoff run on every configuration in signoff/
 
-`make gro` prints the oscillator's K at the three corners, and `make noise` prints the input-referred noise of
-the V-to-I (an estimate from `.noise`, since ngspice has no periodic noise analysis).
+`make gro` prints the oscillator's K, its most steps a clock and its reference charge at the three corners, and
+`make noise` prints the input-referred noise of the V-to-I, bias and array (an estimate from `.noise`, since
+ngspice has no periodic noise analysis). `make layout` draws the core and `make plot` renders
+`doc/woltam_core.png`. Two targets are too long for CI and are run by hand: `make crossings` runs the block
+benches at the four crossings of the supply, temperature and passive corners (`crossings/`), and `make sine`
+runs the converter at tt on a -6 dBFS sine over 256 clocks and prints its second and third harmonics from a
+least-squares fit (`long/`).
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem and
-the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem,
+Magic, netgen, KLayout's Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Simulation cost
 
-The whole converter has about 1,300 PSP devices and 3,900 circuit equations. These machines and CI run the
-stock ngspice 45 build, one thread a run, with gear integration and reltol 1e-4. A clock takes about 480 time
-points and 2,700 Newton iterations at both tt and ss_cold, and most of the time points come from the window
-line, whose 30 inverting stages switch one after another at both clock edges.
+The whole converter has about 1,300 PSP devices. CI runs the stock ngspice 45 build, one thread a run, with gear
+integration and reltol 1e-4. Most of a clock's cost comes from the clock tree, the window line, the sampler's
+flip-flops and the reference pump, which switch at every clock edge, so a clock in reset costs nearly as much
+as a converting one.
 
-| Run | Clocks | Time | Per clock |
-|---|---|---|---|
-| tt, 1 us stopped-clock start, four other runs on the machine | 16 | 300 CPU-s | 17 CPU-s |
-| ss_cold, 0.6 us start, eight or more runs sharing the eight cores | 24 | 757 s | 31 s of wall time |
-| tt and ss_cold, faster ngspice build of the first development machines | 20 | 107 and 126 CPU-s | 4.9 and 5.7 CPU-s |
+| Bench | Start | Clocks | Time a run | Per clock |
+|---|---|---|---|---|
+| conv, one level | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 712 s at tt, five runs on the machine | about 17 CPU-s |
+| testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | TM_TIME | TM_CLOCK |
+| whole `signoff run` of every configuration | | | CI_TIME | |
 
-The conv bench keeps the clock stopped for 1.8 us while the feedback units' gate line settles (ngspice takes
-few steps there), then discards 16 clocks and measures 16 with the charge-corrected mean. The test-mode bench
-starts its clock at 0.6 us, discards 8 clocks and counts 16, and scales the count by four to the 64-clock window
-of the test logic. Both are shorter than the 32 discarded and 64 measured clocks first planned, so that each run
-stays near 15 minutes.
+The conv time comes from a run of this start at tt and 0.65 V with the extracted core (the schematic costs the
+same). Every figure of the rows is taken at reltol 1e-4. reltol 1e-3 took a third of the time but counted 59
+codes in 16 clocks against 49 and read q_u as 12.1 mV against 20.1 mV, so it was not adopted. KLU gave the same
+codes at 98 % of the time and is not used. The fbarray bench takes 20 ps as its largest step in place of 5 ps,
+which moved its INL by 0.008 % FS (0.935 to 0.927 % FS on the extracted array at tt) and cut its time about
+four times.
 
-The previous CI run, with 64 measured conv clocks and 80 test-mode clocks, took 108 minutes. The local run of
-this configuration on a clean clone took 82 minutes, with one to five other simulations on the machine. Its
-conv and test-mode runs took 25 to 30 minutes at tt and over 45 minutes at ss_cold, since up to 23 runs share the
-eight cores and an ngspice iteration then costs nearly twice as long. CI is therefore expected to take 60 to 90
-minutes, over the 30 minutes aimed for, and single runs take longer than 15 minutes. The time of each CI run is
-printed in the closing line of `.ci/run`.
+The whole run is over the 3 CPU-hours aimed for, mostly through the 15 test-mode runs of 84 clocks. The time of
+each CI run is printed in the closing line of `.ci/run`.
 
 ## Layout of the repository
 
@@ -94,7 +129,10 @@ printed in the closing line of `.ci/run`.
 |---|---|
 | `xschem/` | analog leaf cells: woltam_bias, woltam_vtoi, woltam_idc, woltam_fbarray, woltam_gro |
 | `spice/` | standard-cell blocks woltam_sampler, woltam_thermo, woltam_clkgen, and the top level woltam |
+| `layout/` | the Magic Tcl script of the drawn core and its plot |
 | `benches/` | ngspice decks and the test-mode driver |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/`, `long/` | configurations of the crossing runs and of the sine record, outside CI |
+| `scripts/` | `make sim`, the sine driver and its harmonic fit |
 | `tests/` | the project's own Tcl tests and planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout plot |
