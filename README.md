@@ -31,13 +31,13 @@ below). Rows that are not met stand in `signoff/pending`, which CI prints.
 | Figure | Specification or row | Result | Bench, netlist |
 |---|---|---|---|
 | DC code error at 0.55 / 0.65 / 0.75 V | 5 % FS at tt | 2.32 / 1.88 / 1.39 % FS | conv, schematic |
-| DC code error, untrimmed | 25 % FS | ALL_DC | conv, schematic |
-| Code error at 0.45 / 0.85 V from reset | 25 % FS (project row) | FS_DC | conv, schematic |
-| V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | FS_VI | conv, schematic |
+| DC code error, untrimmed | 25 % FS | ss_cold 1.19 / 0.11 / 2.06, ff_hot 8.31 / 10.77 / 13.35 % FS | conv, schematic |
+| Code error at 0.45 / 0.85 V from reset | 25 % FS (project row) | tt 2.29 / 0.79, ss_cold 2.96 / 3.80, ff_hot 5.87 / 15.48 % FS | conv, schematic |
+| V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | tt 22.1 / 38.5, ss_cold 6.5 / 54.5 (pending), ff_hot 9.9 / 32.5 mV | conv, schematic |
 | Supply power at 0.65 V | 0.5 mW at tt | 442 uW (VDD alone, which carries IBIAS) | conv, schematic |
-| Late feedback bits | none | LATE | conv, schematic |
-| Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | TM_COUNTS | testmode, schematic |
-| Test-mode slope ratio to tt | 0.75 to 1.25 | TM_RATIO | testmode, schematic |
+| Late feedback bits | none | none in any conv run | conv, schematic |
+| Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | tt 31, 44, 61, 76, 94; ss_cold 18, 28, 39, 50, 63; ff_hot 4, 28, 46, 63, 80 | testmode, schematic |
+| Test-mode slope ratio to tt | 0.75 to 1.25 | ss_cold 0.71 (112 against 158 counts/V, pending), ff_hot 1.18 (187 counts/V) | testmode, schematic |
 | VTC INL | 0.3 % FS | 0.008 / 0.048 / 0.244 % FS | vtc, schematic (extracted: see the drawn core) |
 | Feedback array INL, worst of 20 samples | 0.3 % FS | 0.151 % FS | fbarray, tt, 20 fixed seeds, schematic |
 | FVF phase margin | 45 deg | 84.8 / 84.0 / 86.0 deg | fvf, schematic |
@@ -110,8 +110,8 @@ as a converting one.
 | Bench | Start | Clocks | Time a run | Per clock |
 |---|---|---|---|---|
 | conv, one level | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 712 s at tt, five runs on the machine | about 17 CPU-s |
-| testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | TM_TIME | TM_CLOCK |
-| whole `signoff run` of every configuration | | | CI_TIME | |
+| testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | about 1,400 CPU-s at tt and 2,300 at ss_cold, 15 runs on the machine | about 17 CPU-s at tt |
+| whole `signoff run` of every configuration | | | over 63 min of wall time on eight cores, stopped before its end (see below) | |
 
 The conv time comes from a run of this start at tt and 0.65 V with the extracted core (the schematic costs the
 same). Every figure of the rows is taken at reltol 1e-4. reltol 1e-3 took a third of the time but counted 59
@@ -120,7 +120,11 @@ codes at 98 % of the time and is not used. The fbarray bench takes 20 ps as its 
 which moved its INL by 0.008 % FS (0.935 to 0.927 % FS on the extracted array at tt) and cut its time about
 four times.
 
-The whole run is over the 3 CPU-hours aimed for, mostly through the 15 test-mode runs of 84 clocks. The time of
+The whole run is over the 3 CPU-hours aimed for, mostly through the 15 test-mode runs of 84 clocks: the
+whole-converter runs alone come to about 10 CPU-hours. The clean-clone run of this change shared the machine
+with other simulations for its first hour and was stopped after 63 minutes, once its test-mode and conv runs had
+given their figures (the remaining block benches had been run on their own), so no complete CI time of this
+state was measured. The time of
 each CI run is printed in the closing line of `.ci/run`.
 
 ## Layout of the repository
