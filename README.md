@@ -123,8 +123,9 @@ four times.
 The whole run is over the 3 CPU-hours aimed for, mostly through the 15 test-mode runs of 84 clocks: the
 whole-converter runs alone come to about 10 CPU-hours. The clean-clone run of this change shared the machine
 with other simulations for its first hour and was stopped after 63 minutes, once its test-mode and conv runs had
-given their figures (the remaining block benches had been run on their own), so no complete CI time of this
-state was measured. The time of
+given their figures. The block benches it had not reached (timing, gro, noise, offset, unitcharge) were run
+on their own in this session, and the four analog configurations and the headroom configuration were run whole
+(PASS, and OPEN on saturation_margin). No complete CI time of this state was measured. The time of
 each CI run is printed in the closing line of `.ci/run`.
 
 ## Layout of the repository
