@@ -248,6 +248,11 @@ Dynamic linearity
    and prints the second and third harmonics from a least-squares fit with the in-band floor of that estimate.
    It takes about 300 clocks of one core and has not been run yet, so no harmonic of the transistors is known.
 
+Crossings
+   ``make crossings`` runs the block benches at the four crossings (``crossings/``). It was started once and
+   stopped unfinished to leave the cores to the clean-clone run, so no crossing figure exists yet and the corners
+   are not closed.
+
 Layout
 ------
 
