@@ -61,7 +61,6 @@ while n < 64
 end
 
 * settled start: the first and last 16 clocks of the window count alike
-let drift = last - first
 echo "count_first16 = $&first"
 echo "count_last16 = $&last"
 echo "count = $&count"

@@ -88,13 +88,13 @@ proc testmode::main {} {
     set counts {}
     foreach {level folder} $runs {
         set status [string trim [read_file [file join $folder status]]]
-        if {[catch {count_of [read_file [file join $folder run.log]] $status} count]} {
+        set log [read_file [file join $folder run.log]]
+        if {[catch {count_of $log $status} count]} {
             puts stderr "testmode: vin = $level: $count (see $folder/run.log)"
             exit 1
         }
         set tag [format %03d [expr {round($level * 1000)}]]
         puts [format "count_%s = %d" $tag [expr {int($count)}]]
-        set log [read_file [file join $folder run.log]]
         if {[regexp -line {^count_first16 = (\S+)$} $log -> first] && [regexp -line {^count_last16 = (\S+)$} $log -> last]} {
             puts [format "drift_%s = %d" $tag [expr {int($last - $first)}]]
         } else {
