@@ -2,7 +2,10 @@ fbarray bench
 .param tc=25n t0=10n tfb=1n te=100p vi_low=0.45 vi_high=0.65
 
 vdd vdd 0 {vdd}
-vdl vdl 0 {vdd}
+
+* the logic supply rises after the operating point, which no stepping found at ss and 1.08 V with typical
+* resistors while the clock tree started powered
+vdl vdl 0 pwl(0 0 3n {vdd})
 vclk clksource 0 pulse({vdd} 0 {t0} 100p 100p 12.4n {tc})
 rclk clksource clk 100
 

@@ -249,9 +249,88 @@ Dynamic linearity
    It takes about 300 clocks of one core and has not been run yet, so no harmonic of the transistors is known.
 
 Crossings
-   ``make crossings`` runs the block benches at the four crossings (``crossings/``). It was started once and
-   stopped unfinished to leave the cores to the clean-clone run, so no crossing figure exists yet and the corners
-   are not closed.
+   ``make crossings`` ran every block bench once at the four crossings (``crossings/``, schematic, on the state
+   of issue 7's first stop). The table gives the figures that rows judge at the three corners.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss, 1.08 V, -40 C
+        - ff, 1.08 V, 85 C
+        - ss, bcs, 1.32 V
+        - ff, wcs, 1.08 V
+      * - gro K
+        - 5.7
+        - 7.4
+        - 7.55
+        - 7.4
+      * - gro q_ref_ratio
+        - 0.928
+        - 0.986
+        - 0.994
+        - 0.987
+      * - gro steps_max
+        - 4.85
+        - 6.55
+        - 6.75
+        - 6.6
+      * - gro edges_after_reset
+        - 1
+        - 1
+        - 1
+        - 1
+      * - startup error (%)
+        - 0.09
+        - 0.64
+        - 0.11
+        - 0.29
+      * - timing t_f (ns)
+        - 1.94
+        - 1.49
+        - 1.37
+        - 1.41
+      * - timing fb margin (ns)
+        - 0.29
+        - 0.45
+        - 0.35
+        - 0.37
+      * - vtc INL (% FS)
+        - 0.063
+        - 0.202
+        - 0.038
+        - 0.018
+      * - vtc V_X (V)
+        - 0.222
+        - 0.264
+        - 0.257
+        - 0.242
+      * - fvf phase margin (deg)
+        - 83.9
+        - 85.9
+        - 84.9
+        - 84.8
+      * - cascode phase margin (deg)
+        - 51.6
+        - 51.8
+        - 51.5
+        - 51.4
+      * - fbarray INL (% FS, nominal)
+        - 0.121 (after the bench fix below)
+        - 0.047
+        - 0.055
+        - 0.037
+
+   K at ss and -40 C is as low as at ss_cold (gro_k is pending), and the reference falls below 0.99 of
+   C_ref x VDD at every 1.08 V crossing, not only at ss_cold (reference_charge is pending). Every other figure
+   holds its row's limit.
+
+fbarray operating point
+   At the ss, 1.08 V, -40 C crossing the ``fbarray`` bench found no operating point (gmin and source stepping
+   failed, trouble at the clock tree), and the same deck also failed a nominal run at ss_cold, while in CI its 20
+   mismatch samples had converged. The bench now raises the logic supply over the first 3 ns, after the operating
+   point of the bias and array. At tt every figure is unchanged (INL 0.0519 % FS both ways), and the crossing
+   reads 0.121 % FS.
 
 Layout
 ------
