@@ -25,6 +25,8 @@ hres res 0 vrtest 1
 
 .control
 op
+let gm_unit = @n.xfb.xmu0.nsg13_lv_pmos[gm]
+set gm_unit = "$&gm_unit"
 
 * V-to-I, input-referred through its own transconductance
 noise v(sense) vs dec 20 1k 1meg 1
@@ -35,22 +37,41 @@ setplot noise2
 let vtoi_uvrms = inoise_total * 1e6
 set vtoi_uvrms = "$&vtoi_uvrms"
 
-* array: three units conducting all the time, scaled to u = 2.9 units for T_w = T/2
+* array: three units conducting all the time, scaled to u = 2.9 units in a window of T/2
+* the gate line's noise lies below the clock, so gating passes it with the square of the duty and it adds
+* coherently over the units, while each unit's own channel noise is white and passes with the duty
+* array_flat_uvrms passes every term with the duty, an upper bound
 noise v(units) vs dec 20 1k 1meg 1
 setplot noise4
-let array_uvrms = onoise_total * sqrt(2.9 / 3 * 0.5) / $gm_in * 1e6
+let units_total = onoise_total
+set units_total = "$&units_total"
+noise v(iu) vs dec 20 1k 1meg 1
+setplot noise6
+let line_total = onoise_total * 3 * $gm_unit
+let own_total = sqrt($units_total^2 - line_total^2)
+let duty_units = 2.9 / 3 * 0.5
+let array_line_uvrms = duty_units * line_total / $gm_in * 1e6
+let array_own_uvrms = sqrt(duty_units) * own_total / $gm_in * 1e6
+let array_uvrms = sqrt(array_line_uvrms^2 + array_own_uvrms^2)
 set array_uvrms = "$&array_uvrms"
+set array_line_uvrms = "$&array_line_uvrms"
+set array_own_uvrms = "$&array_own_uvrms"
+let array_flat_uvrms = sqrt(duty_units) * $units_total / $gm_in * 1e6
+set array_flat_uvrms = "$&array_flat_uvrms"
 
 * rppd against 4kT/R over the same band
 noise v(res) vs dec 20 1k 1meg 1
-setplot noise6
+setplot noise8
 let r_ohm = 260 * (128.2 + 0.86) / 1.006
 let rppd_noise_ratio = onoise_total / sqrt(4 * 1.380649e-23 * 300 / r_ohm * 999e3)
 
-* estimate from .noise, which has no periodic analysis: the array's gated noise taken as its duty share
+* estimate from .noise, which has no periodic analysis
 let total_uvrms = sqrt($vtoi_uvrms^2 + $array_uvrms^2)
 echo "vtoi_uvrms = $vtoi_uvrms"
 echo "array_uvrms = $array_uvrms"
+echo "array_line_uvrms = $array_line_uvrms"
+echo "array_own_uvrms = $array_own_uvrms"
+echo "array_flat_uvrms = $array_flat_uvrms"
 echo "total_uvrms = $&total_uvrms"
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 .endc

@@ -33,32 +33,32 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=1.53p as=1.53p pd=9.68u ps=9.68u}
 C {lab_pin.sym} 320 -330 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l8 lab=IB1}
-C {lab_pin.sym} 320 -270 0 1 {name=l9 lab=DRV}
+C {lab_pin.sym} 320 -270 0 1 {name=l9 lab=D1}
 C {lab_pin.sym} 320 -300 0 1 {name=l10 lab=VDD}
 T {copy of diode: i_b1 = 2.5u} 340 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M1 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.72p as=2.72p pd=16.68u ps=16.68u}
-C {lab_pin.sym} 320 -130 0 1 {name=l11 lab=DRV}
+C {lab_pin.sym} 320 -130 0 1 {name=l11 lab=D1}
 C {lab_pin.sym} 280 -100 0 0 {name=l12 lab=VFG}
 C {lab_pin.sym} 320 -70 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 320 -100 0 1 {name=l14 lab=VSS}
-T {w/l=8: weak inversion, same as bias replica} 340 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M2 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {w/l=8: weak inversion, same as bias replica; drain on d1, above drv by the level shift} 340 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M2 l=8u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.68u ps=16.68u}
+ad=13.6p as=13.6p pd=80.68u ps=80.68u}
 C {lab_pin.sym} 320 70 0 1 {name=l15 lab=X}
 C {lab_pin.sym} 280 100 0 0 {name=l16 lab=GATE}
 C {lab_pin.sym} 320 130 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l18 lab=VSS}
-T {l=8u w/l=1: low gm/i and flicker, still saturated} 340 150 0 0 0.2 0.2 {}
+T {l=8u w/l=5: saturated on v_x at 22 ua, ff_hot} 340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 1 {name=l19 lab=GATE}
 C {lab_pin.sym} 600 130 0 1 {name=l20 lab=VSS}
 T {0.6p: dominant pole on gate} 620 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MM l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MM l=8u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.68u ps=16.68u}
+ad=13.6p as=13.6p pd=80.68u ps=80.68u}
 C {lab_pin.sym} 920 70 0 1 {name=l21 lab=Y}
 C {lab_pin.sym} 880 100 0 0 {name=l22 lab=GATE}
 C {lab_pin.sym} 920 130 0 1 {name=l23 lab=VSS}
@@ -126,3 +126,50 @@ C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CPM model=cparasitic C=5f spicepre
 C {lab_pin.sym} 600 270 0 1 {name=l57 lab=IM}
 C {lab_pin.sym} 600 330 0 1 {name=l58 lab=VSS}
 T {wire load estimates} -200 360 0 0 0.2 0.2 {}
+T {level shift} -200 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MLS l=10u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.51p as=0.51p pd=3.68u ps=3.68u}
+C {lab_pin.sym} 20 570 0 1 {name=l61 lab=D1}
+C {lab_pin.sym} -20 600 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 20 630 0 1 {name=l63 lab=DRV}
+C {lab_pin.sym} 20 600 0 1 {name=l64 lab=D1}
+T {gate on vss, own well: d1 sits one v_sg above vss, 0.5 to 0.6 v} 40 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MPS2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+C {lab_pin.sym} 320 570 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 280 600 0 0 {name=l66 lab=IB1}
+C {lab_pin.sym} 320 630 0 1 {name=l67 lab=D1}
+C {lab_pin.sym} 320 600 0 1 {name=l68 lab=VDD}
+T {0.28u into d1 for the shift current, so m1 keeps i_b1} 340 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MPX l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+C {lab_pin.sym} 620 570 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 580 600 0 0 {name=l70 lab=IB1}
+C {lab_pin.sym} 620 630 0 1 {name=l71 lab=NX}
+C {lab_pin.sym} 620 600 0 1 {name=l72 lab=VDD}
+T {as mps2, into the sink diode: 0.28u taken from drv} 640 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MNX l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {lab_pin.sym} 620 770 0 1 {name=l73 lab=NX}
+C {lab_pin.sym} 580 800 0 0 {name=l74 lab=NX}
+C {lab_pin.sym} 620 830 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 620 800 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MNS l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {lab_pin.sym} 920 770 0 1 {name=l77 lab=DRV}
+C {lab_pin.sym} 880 800 0 0 {name=l78 lab=NX}
+C {lab_pin.sym} 920 830 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 920 800 0 1 {name=l80 lab=VSS}
+T {w/l=1/2: weak inversion, mns saturated with drv at 0.16 v, ff_hot; 32 um2 for matching, since mns offsets i_m} 640 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CFF model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 570 0 1 {name=l83 lab=D1}
+C {lab_pin.sym} 1200 630 0 1 {name=l84 lab=DRV}
+T {0.3p: carries the loop past mls, whose source pole would cost 45 deg} 1220 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=CP1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 800 270 0 1 {name=l81 lab=D1}
+C {lab_pin.sym} 800 330 0 1 {name=l82 lab=VSS}
