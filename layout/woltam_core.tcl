@@ -140,14 +140,20 @@ proc mim_piece {width length nets} {
         [list [list $cell 0 0 0]] $shapes $terminals]
 }
 
-# a row is {kind body entries}, kind n, p or c for passives, bottom row first
-# entry NAME draws the whole device, NAME*k k fingers of it, dummy:NAME one shorted finger of its size
+# a row is {kind body entries ?right?}, kind n, p or c for passives, bottom row first, right to end it flush
+# with the widest row
+# entry NAME draws the whole device, NAME*k k fingers of it, dummy:NAME one shorted finger of its size,
+# gap:W leaves W um free for spines
 
 proc row_pieces {body entries devices} {
     upvar drawn drawn
     set pieces {}
     foreach entry $entries {
         set count 0
+        if {[regexp {^gap:(.+)$} $entry -> width]} {
+            lappend pieces [list [expr {-$width / 2.0}] [expr {$width / 2.0}] 0.0 0.0 {} {} {}]
+            continue
+        }
         if {[regexp {^dummy:(.+)$} $entry -> name]} {
             lassign [dict get $devices $name] type nets width length fingers
             lappend pieces [mos_piece $type [expr {double($width) / $fingers}] $length 1 [list $body $body $body]]
@@ -209,6 +215,16 @@ layout.write(sys.argv[1], options)
 } $path
 }
 
+# nets named in order come first in their channel half, in that order, the rest follow by name
+proc compare_order {order first second} {
+    set rank_first [lsearch -exact $order [lindex $first 2]]
+    set rank_second [lsearch -exact $order [lindex $second 2]]
+    if {$rank_first < 0} {set rank_first [llength $order]}
+    if {$rank_second < 0} {set rank_second [llength $order]}
+    if {$rank_first != $rank_second} {return [expr {$rank_first - $rank_second}]}
+    return [string compare [lindex $first 2] [lindex $second 2]]
+}
+
 proc compare_tracks {track_y first second} {
     return [expr {[dict get $track_y $first] < [dict get $track_y $second] ? -1 : 1}]
 }
@@ -219,7 +235,7 @@ proc rows_right {placed first last} {
     return $right
 }
 
-proc draw_cell {cell devices rows ports} {
+proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
     global strap_width track_width track_pitch device_gap half_gap channel_margin row_start tap_strap output
 
     foreach {name spec} $devices {set unplaced($name) 1}
@@ -228,10 +244,10 @@ proc draw_cell {cell devices rows ports} {
     # place pieces along each row; a MOS row gets its tap strip and its own terminal
     set placed {}
     foreach row $rows {
-        lassign $row kind body entries
+        lassign $row kind body entries align
         foreach entry $entries {
             regexp {^(?:dummy:)?([^*]+)} $entry -> name
-            if {![string match dummy:* $entry]} {unset -nocomplain unplaced($name)}
+            if {![string match dummy:* $entry] && ![string match gap:* $entry]} {unset -nocomplain unplaced($name)}
         }
         set x $row_start
         set instances {}
@@ -275,8 +291,27 @@ proc draw_cell {cell devices rows ports} {
                 lappend shapes [list nwell [expr {$tap_left - 0.5}] [expr {$low + 0.1}] [expr {$right + 0.6}] [expr {$high + 0.3}]]
             }
         }
-        lappend placed [list $instances $shapes $terminals $low $high $right]
+        lappend placed [list $instances $shapes $terminals $low $high $right $align]
     }
+
+    # rows marked right end flush with the widest row
+    set widest [rows_right $placed 0 end]
+    set aligned {}
+    foreach row $placed {
+        lassign $row instances shapes terminals low high right align
+        if {$align eq "right"} {
+            set shift [expr {$widest - $right}]
+            set instances [lmap item $instances {lset item 2 [expr {[lindex $item 2] + $shift}]}]
+            set shapes [lmap item $shapes {
+                lset item 1 [expr {[lindex $item 1] + $shift}]
+                lset item 3 [expr {[lindex $item 3] + $shift}]
+            }]
+            set terminals [lmap item $terminals {lset item 1 [expr {[lindex $item 1] + $shift}]}]
+            set right $widest
+        }
+        lappend aligned [list $instances $shapes $terminals $low $high $right]
+    }
+    set placed $aligned
     if {[array size unplaced] > 0} {error "$cell: not placed: [array names unplaced]"}
     dict for {name count} $drawn {
         if {$count != [lindex [dict get $devices $name] 4]} {
@@ -299,7 +334,17 @@ proc draw_cell {cell devices rows ports} {
         incr row_index
     }
 
-    # channel heights and row origins
+    # channel heights and row origins, the nets of a group at their own pitch from every neighbour
+    set spacing [dict create]
+    set shield_of [dict create]
+    set shield_tracks {}
+    foreach group $groups {
+        lassign $group pitch nets shield
+        foreach net $nets {
+            dict set spacing $net $pitch
+            if {$shield ne ""} {dict set shield_of $net $shield}
+        }
+    }
     set row_count [llength $placed]
     set y 0.0
     set row_y {}
@@ -307,10 +352,27 @@ proc draw_cell {cell devices rows ports} {
     for {set channel 0} {$channel <= $row_count} {incr channel} {
         set y [expr {$y + $channel_margin}]
         foreach half {low high} {
-            foreach key [lsort [dict keys $tracks [list $channel $half *]]] {
+            set previous $track_pitch
+            set shielded 0
+            foreach key [lsort -command [list compare_order $order] [dict keys $tracks [list $channel $half *]]] {
+                set net [lindex $key 2]
+                set pitch [expr {[dict exists $spacing $net] ? [dict get $spacing $net] : $track_pitch}]
+                set y [expr {$y + max($pitch, $previous) - $track_pitch}]
+                if {[dict exists $shield_of $net] && !$shielded} {
+                    lappend shield_tracks [list $channel $half $net $y]
+                    set y [expr {$y + $pitch}]
+                }
                 dict set track_y $key $y
                 set y [expr {$y + $track_pitch}]
+                set shielded [dict exists $shield_of $net]
+                if {$shielded} {
+                    set y [expr {$y + $pitch - $track_pitch}]
+                    lappend shield_tracks [list $channel $half $net $y]
+                    set y [expr {$y + $track_pitch}]
+                }
+                set previous $pitch
             }
+            set y [expr {$y + $previous - $track_pitch}]
             if {$half eq "low"} {set y [expr {$y + $half_gap}]}
         }
         set y [expr {$y + $channel_margin}]
@@ -323,14 +385,35 @@ proc draw_cell {cell devices rows ports} {
     }
     set cell_top $y
 
-    # a spine joins the tracks of a net right of every row it passes or meets; ports run on to the nearer edge
+    # straps from the terminals to their tracks
+    set straps {}
+    set row_index 0
+    foreach row $placed origin $row_y {
+        foreach terminal [lindex $row 2] {
+            lassign $terminal net sx sy layer direction
+            set sy [expr {$origin + $sy}]
+            if {$direction eq "up"} {
+                set track [dict get $track_y [list [expr {$row_index + 1}] low $net]]
+            } else {
+                set track [dict get $track_y [list $row_index high $net]]
+            }
+            lappend straps [list $net $sx [expr {min($sy, $track)}] [expr {max($sy, $track)}]]
+        }
+        incr row_index
+    }
+
+    # a spine joins the tracks of a net right of every row it passes and clear of the straps of the rows it
+    # meets, ports run on to the nearer edge, and a local net takes the first free place right of its own
+    # leftmost terminal
     set net_tracks [dict create]
     foreach key [dict keys $tracks] {dict lappend net_tracks [lindex $key 2] $key}
-    set spines [dict create]
-    set taken {}
-    foreach net [concat $ports [lsort [dict keys $net_tracks]]] {
-        if {[dict exists $spines $net]} continue
-        if {![dict exists $net_tracks $net]} {error "$cell: port $net is not wired"}
+    set extents [dict create]
+    foreach net [concat $order $ports [lsort [dict keys $net_tracks]]] {
+        if {[dict exists $extents $net]} continue
+        if {![dict exists $net_tracks $net]} {
+            if {$net in $ports} {error "$cell: port $net is not wired"}
+            continue
+        }
         set keys [dict get $net_tracks $net]
         if {[llength $keys] < 2 && $net ni $ports} continue
         set keys [lsort -command [list compare_tracks $track_y] $keys]
@@ -350,20 +433,58 @@ proc draw_cell {cell devices rows ports} {
                 set y2 $cell_top
                 set reach $up
             }
+        } elseif {$net in $local} {
+            set reach [expr {[tcl::mathfunc::min {*}[lmap strap $straps {expr {[lindex $strap 0] eq $net ? [lindex $strap 1] : 1e9}}]] - 1.5}]
         } else {
-            set reach [rows_right $placed $first $last]
+            set low_channel [lindex $keys 0 0]
+            set high_channel [lindex $keys end 0]
+            if {$low_channel < $high_channel} {
+                set reach [rows_right $placed $low_channel [expr {$high_channel - 1}]]
+            } else {
+                set reach [rows_right $placed $first $last]
+            }
         }
+        foreach shield $shield_tracks {
+            if {[dict get $shield_of [lindex $shield 2]] eq $net} {
+                set y1 [expr {min($y1, [lindex $shield 3])}]
+                set y2 [expr {max($y2, [lindex $shield 3])}]
+            }
+        }
+        dict set extents $net [list $y1 $y2 $reach]
+    }
+
+    # every net of a group gets a spine of the same span
+    foreach group $groups {
+        set span {}
+        foreach net [lindex $group 1] {
+            lassign [dict get $extents $net] y1 y2 reach
+            if {$span eq {}} {set span [list $y1 $y2 $reach]}
+            lassign $span low high right
+            set span [list [expr {min($low, $y1)}] [expr {max($high, $y2)}] [expr {max($right, $reach)}]]
+        }
+        foreach net [lindex $group 1] {dict set extents $net $span}
+    }
+
+    set spines [dict create]
+    set taken {}
+    dict for {net extent} $extents {
+        lassign $extent y1 y2 reach
         set x [expr {ceil(($reach + 1.5) / $track_pitch) * $track_pitch}]
+        set pitch [expr {[dict exists $spacing $net] ? [dict get $spacing $net] : $track_pitch}]
         while {1} {
             set free 1
             foreach used $taken {
-                lassign $used ux uy1 uy2
-                if {abs($ux - $x) < 0.01 && $y1 < $uy2 + 1.0 && $y2 > $uy1 - 1.0} {set free 0; break}
+                lassign $used ux uy1 uy2 used_pitch
+                if {abs($ux - $x) < max($pitch, $used_pitch) - 0.01 && $y1 < $uy2 + 1.0 && $y2 > $uy1 - 1.0} {set free 0; break}
+            }
+            foreach strap $straps {
+                lassign $strap strap_net sx sy1 sy2
+                if {$strap_net ne $net && abs($sx - $x) < 0.6 && $y1 < $sy2 + 0.5 && $y2 > $sy1 - 0.5} {set free 0; break}
             }
             if {$free} break
             set x [expr {$x + $track_pitch}]
         }
-        lappend taken [list $x $y1 $y2]
+        lappend taken [list $x $y1 $y2 $pitch]
         dict set spines $net [list $x $y1 $y2]
     }
 
@@ -404,13 +525,41 @@ proc draw_cell {cell devices rows ports} {
         incr row_index
     }
 
-    # tracks and spines
+    # tracks and spines, the tracks of a group all as long as the longest in their channel
+    set group_of [dict create]
+    foreach group $groups {
+        foreach net [lindex $group 1] {dict set group_of $net [lindex $group 1]}
+    }
     dict for {key span} $tracks {
         lassign $key channel half net
         lassign $span x1 x2
         set ty [dict get $track_y $key]
-        if {[dict exists $spines $net]} {set x2 [lindex [dict get $spines $net] 0]}
+        set members [expr {[dict exists $group_of $net] ? [dict get $group_of $net] : [list $net]}]
+        foreach member $members {
+            set other [list $channel $half $member]
+            if {[dict exists $tracks $other]} {
+                lassign [dict get $tracks $other] other_x1 other_x2
+                set x1 [expr {min($x1, $other_x1)}]
+                set x2 [expr {max($x2, $other_x2)}]
+            }
+            if {[dict exists $spines $member]} {
+                set spine_x [lindex [dict get $spines $member] 0]
+                set x1 [expr {min($x1, $spine_x)}]
+                set x2 [expr {max($x2, $spine_x)}]
+            }
+        }
         rect m2 [expr {$x1 - 0.3}] [expr {$ty - $half_track}] [expr {$x2 + 0.3}] [expr {$ty + $half_track}]
+        dict set drawn_span $key [list $x1 $x2]
+    }
+
+    # shields run beside the group's tracks and on to their own net's spine
+    foreach shield $shield_tracks {
+        lassign $shield channel half net ty
+        lassign [dict get $drawn_span [list $channel $half $net]] x1 x2
+        lassign [dict get $spines [dict get $shield_of $net]] sx sy1 sy2
+        if {$ty < $sy1 || $ty > $sy2} {error "$cell: shield at $ty misses the spine of [dict get $shield_of $net]"}
+        rect m2 [expr {min($x1, $sx) - 0.3}] [expr {$ty - $half_track}] [expr {max($x2, $sx) + 0.3}] [expr {$ty + $half_track}]
+        lappend track_vias [list $sx $ty]
     }
     dict for {net spine} $spines {
         lassign $spine sx y1 y2
@@ -488,7 +637,7 @@ set devices {
     XRIN {rppd_matched {VIN X} 1 128.2}
     MPD  {p {IB1 IB1 VDD VDD} 4.5 8 1}
     MPS  {p {DRV IB1 VDD VDD} 4.5 8 1}
-    M1   {n {DRV VFG X VSS} 8 1 2}
+    M1   {n {DRV VFG X VSS} 8 1 1}
     M2   {n {X GATE VSS VSS} 8 8 2}
     MM   {n {Y GATE VSS VSS} 8 8 2}
     MC   {n {IM CASGATE Y VSS} 24 1 4}
@@ -562,12 +711,20 @@ set devices {
     C7    {mim {VI STEP} 12 12}
     C8    {mim {VI DI} 12 12}
 }
+
+# the detector has rows of its own, so that DET, whose slew sets how fast the detector recovers near its
+# threshold, stays a few microns long
 set rows {
-    {n VSS {dummy:MR0 MR1 MR2 MR0 MR3 MR4 dummy:MR0 MZN MZE MSTN MSA MSB MIBN MDN M2N M3N MDCN MAZN MTN MPN MNA1N MNA2N MTMN SM1 SM2 MRZN MRZE}}
-    {p VDD {MZS MZP MSTP MSP MIBP MDP M2P M3P MDCP MAZP MTP MPP MNA1P MNA2P MTMP MDUM MRZS MRZP}}
-    {c {} {C1 C2 C3 C4 C5 C6 C7 C8}}
+    {n VSS {MAZN MDN M2N M3N}}
+    {p VDD {MAZP MDP M2P M3P}}
+    {n VSS {dummy:MR0 MR1 MR2 MR0 MR3 MR4 dummy:MR0 MSTN MSA MSB MIBN MTN MPN MNA1N MNA2N MTMN SM2 SM1 MZE MZN MRZE MRZN MDCN}}
+    {p VDD {MSTP MSP MIBP MTP MPP MNA1P MNA2P MTMP MDUM MZS MZP MRZS MRZP MDCP}}
+    {c {} {C5 C7 C8 C6 C1 C2 C3 C4}}
 }
-draw_cell woltam_idc $devices $rows {VDD VSS VI IM IR CLKP PRE TEST CROSSED}
+
+# DET between nets that hold still in normal operation, at twice the pitch, and DET2 kept from DET and DI
+set order {TESTB TEST DET2 CROSSED VSS VDD PRE PREB DET DI VI IR IM}
+draw_cell woltam_idc $devices $rows {VDD VSS VI IM IR CLKP PRE TEST CROSSED} $order {{1.2 DET}}
 
 # woltam_fbarray
 
@@ -589,20 +746,37 @@ for {set unit 0} {$unit < 7} {incr unit} {
     dict set devices MNI$unit [list n [list SEL$unit SELB$unit VSS VSS] 0.74 0.13 1]
 }
 
-# units and master in two rows, one the mirror of the other, so that all share one centroid
-set logic_n {}
-set logic_p {}
+# each unit's drivers sit in one column of the two logic rows, with a free slot after it for the unit's
+# own SEL and SELB spines, so that both stay a few microns long and alike for every unit
+set logic_n {MDUMP}
+set logic_p {gap:1.68}
 for {set unit 0} {$unit < 7} {incr unit} {
-    lappend logic_n MNA$unit MNB$unit MNI$unit
-    lappend logic_p MPA$unit MPB$unit MPI$unit MS$unit MD$unit
+    lappend logic_n MNA$unit MNB$unit MNI$unit gap:5.32 gap:2.45
+    lappend logic_p MPA$unit MPB$unit MPI$unit MS$unit MD$unit gap:2.45
 }
-lappend logic_n MDUMP
+
+# units and master in two rows, one the mirror of the other, so that all share one centroid
 set array {MM*2 MU0*2 MU1*2 MM*2 MU2*2 MU3*2 MU4*2 MM*2 MU5*2 MU6*2 MM*2}
 set rows [list \
-    [list n VSS $logic_n] \
-    [list p VDD $logic_p] \
+    [list n VSS $logic_n right] \
+    [list p VDD $logic_p right] \
     [list p VDD [concat MDUMMYL*2 $array MDUMMYR*2]] \
     [list p VDD [concat MDUMMYL*2 [lreverse $array] MDUMMYR*2]]]
-draw_cell woltam_fbarray $devices $rows {VDD VSS IREF WIN FB0 FB1 FB2 FB3 FB4 FB5 FB6 VI}
+
+# the drains are wired alike for every unit, each between two VSS shields, so that every unit sees the
+# same load whichever units switch with it. DUMP is kept short and clear of its neighbours, since it swings
+# by an amount that depends on the code while the window is open, and whatever couples it to a drain that
+# sits on V_i then adds a code-dependent charge.
+set drains {}
+set selects {}
+for {set unit 0} {$unit < 7} {incr unit} {
+    lappend drains DRAIN$unit
+    lappend selects SEL$unit SELB$unit
+}
+
+# V_i and DUMP nearest the switches, so that their straps beside the drains' straps stay short
+set order [concat VDD $drains IREF VSS $selects VI DUMP]
+draw_cell woltam_fbarray $devices $rows {VDD VSS IREF WIN FB0 FB1 FB2 FB3 FB4 FB5 FB6 VI} $order \
+    [list [list 1.2 $drains VSS] {1.8 DUMP}] [concat $selects DUMP]
 
 quit -noprompt
