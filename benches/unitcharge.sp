@@ -2,7 +2,9 @@ woltam unitcharge: unit charge at the lowest and highest V_i of the loop
 .param tc=25n t0=10n tfb=1n te=100p vi_low=0.45 vi_high=0.65
 
 vdd vdd 0 {vdd}
-vdl vdl 0 {vdd}
+
+* the logic supply rises after the operating point, as in the fbarray bench
+vdl vdl 0 pwl(0 0 3n {vdd})
 vclk clksource 0 pulse({vdd} 0 {t0} 100p 100p 12.4n {tc})
 rclk clksource clk 100
 
@@ -66,6 +68,9 @@ foreach level $levels
 end
 echo "q_u_low_fc = $charges[1]"
 echo "q_u_high_fc = $charges[2]"
+* the row bounds the size of the change, either sign
 let change = ($charges[2] - $charges[1]) / ($window[4] * 1e15) * 100
-echo "q_u_change_pct = $&change"
+let size = abs(change)
+echo "q_u_change_signed_pct = $&change"
+echo "q_u_change_pct = $&size"
 .endc

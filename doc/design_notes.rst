@@ -195,7 +195,10 @@ Bias start-up
 
 IB1 filter
    The 2 pF filter from VDD to IB1 slewed at 2.5 uA and left I_m 0.6 % low at 500 ns even at 0.5 pF. It was
-   removed, and with the faster bias I_m is within 0.02 % of its final value at 500 ns at every corner.
+   removed, and with the faster bias I_m was within 0.02 % of its final value at 500 ns at every corner. With
+   the longer bias mirrors and the wider M2 and MM of the noise and headroom fixes below it is 1.36, 0.79 and
+   0.42 % off at 500 ns and within 0.0025 % at 1 us (tt, ss_cold, ff_hot, a scratch deck of bias, V-to-I and
+   array from a 100 ns supply ramp), so the measured clocks, which start after 1 us, are not affected.
 
 Feedback gate line
    The seven units and the master present about 32 pF to a master of gm 84 uS, a time constant near 390 ns.
@@ -209,16 +212,58 @@ Unit charge against V_i
    2.2 %, and a dump node forced to V_i as well to +0.7 %, so the dump node's level is the main term and the
    switch's channel charge the rest. Neither is in the schematic yet (unit_charge_swing is pending).
 
+Sign of the unit charge change
+   The ``unitcharge`` bench printed the signed change of Q_u against the row's maximum, so a fall of 3.9 % read
+   as within 0.1 % at tt and ff_hot, and the row failed only because the bench found no operating point at
+   ss_cold. The bench now prints the magnitude (``q_u_change_pct``) beside the signed value and raises its
+   logic supply after the operating point, as the ``fbarray`` bench does. It reads 3.89 % at tt and 2.02 % at
+   ss_cold.
+
 Follower headroom
    V_DS of M2 equals V_X, and V_DS of M1 equals V_GS of M2 less V_X, so widening M2 starves M1. M2 and MM at
    24/8 with M1 24/1 left M1 128 mV short, M2 at 8/8 with M1 at 24 left M1 38 mV and M2 96 mV short, and M2 and
-   MM at 8/12 with M1 at 32 left M2 172 mV short. A level shift between the follower's drive and its gate is
-   needed. The sizes were left as they were (saturation_margin is pending).
+   MM at 8/12 with M1 at 32 left M2 172 mV short. M2 and MM need w/l of 5 (40/8) to stay saturated on V_X at
+   22 uA, and V_GS of M2 then falls to 0.16 V at ff_hot and 0.45 V input. MLS, a PMOS with its gate on VSS, now
+   sits between M1's drain and the drive, so M1's drain is one V_SG above ground. MLS carries 0.28 uA, which MNS
+   sinks from the drive and MPS2 returns to M1's drain. The least margins are 61, 79 and 34 mV at tt, ss_cold
+   and ff_hot (``headroom``), and since V_X no longer follows the input, vtc INL at ff_hot fell from 0.244 to
+   0.010 % FS.
+
+   Two other level shifts failed. An NMOS tap from the drive to X carried only 0.14 uA, because the drive sits
+   15 mV above X once M2 is wide (-51 mV at tt). An rppd shift met the margins but needed a 0.86 mm resistor,
+   and its sink added 49 uV rms. The source pole of MLS cut the FVF phase margin to 39, 30 and 48 deg, and a
+   0.3 pF capacitor (CFF) from M1's drain to the drive restores about 81 deg. The FVF's unity gain fell from
+   3.5 to 7.4 MHz to 2.1 to 3.7 MHz with the larger gates of M2 and MM.
+
+Replica drain resistor
+   With the level shift M1 runs at a V_DS of about 0.3 V, more than the replica can reach. RS was removed and
+   M1R is diode-connected. V_X is 0.254, 0.225 and 0.269 V at tt, ss_cold and ff_hot (``vtc``).
+
+Noise estimate of the gated array
+   The noise bench passed every array term with the duty of the window. The gate line's noise lies below 2 MHz,
+   far below the 40 MHz clock, so the window passes it with the square of the duty, and it adds coherently over
+   the conducting units, while each unit's own channel noise is white and passes with the duty. The bench now
+   weights the two shares apart (the line's from ``.noise`` of the gate line times the units' gm), and still
+   prints the old weighting as ``array_flat_uvrms``, an upper bound. On the unchanged circuit the array then
+   read 97 uV rms instead of 126, and the total 141 instead of 162 (tt).
 
 Noise of the array and bias
-   With the array included the estimate from ``.noise`` reads 162 uV rms in 1 MHz at tt (V-to-I 102, array
-   126). The largest terms are the bias devices MN0 and MN2, the array master and each conducting unit. Lower
-   gm/I in those devices and a filter on the unit gate line are the next steps (input_noise is pending).
+   With the array included the estimate from ``.noise`` read 162 uV rms in 1 MHz at tt with every array term
+   weighted by the duty (V-to-I 102, array 126). Three changes were tried:
+
+   - A resistor between the master and the unit gates as a filter (ideal resistor, probe deck): 1 and 4 MOhm
+     brought the array to 92 and 79 uV rms (old weighting), but the units' gate tunnelling of about 4 nA drops
+     across it, and at 4 MOhm three units lost 15 % of their current. Not adopted.
+   - The NMOS bias mirror at L = 12 um slowed the bias start, with the unit current 5.2 % off at 500 ns and
+     0.067 % at 1 us. Not adopted.
+   - Both bias mirrors at L = 8 um (MNB 1/8, MPB 2/8) were adopted. The PMOS mirror had sat in triode and is now
+     saturated by 52 to 68 mV, and the unit current is within 0.014 % of final at 1 us at every corner.
+
+   With the headroom fix the estimate reads 138.8, 139.5 and 136.5 uV rms at tt, ss_cold and ff_hot (V-to-I
+   109.7, array 85.0 at tt). V_DS of M2 and MM is pinned at V_X, so their gm/I cannot fall (50 to 60 uV
+   together), R_in adds 23 uV and the units' own noise about 57 uV, which already come to about 80 uV. The
+   remaining terms are bias devices of 15 to 30 uV each. Reaching 100 uV needs a change of the V-to-I's
+   topology, V_X or the unit current (input_noise is pending).
 
 Reference charge at ss_cold
    The pump's switches sit near 0.57 V. At ss and -40 C the PMOS switch is in weak inversion there, so the pump
