@@ -391,8 +391,9 @@ Small metal shapes
 
 Wiring of the common-centroid rows
    The first wiring ran every net that crosses several channels to a spine at the far right of the cell, which
-   gave 3.3 pF of wiring in woltam_fbarray. Spines now sit beside the rows they pass (1.95 pF). The unit drains
-   still carry 126 to 175 fF each against the 5 fF estimate, and V_i 193 fF in woltam_idc against 20 fF.
+   gave 3.3 pF of wiring in woltam_fbarray. Spines now sit beside the rows they pass, nets that must match are
+   drawn as groups of equal length, and local nets take the nearest free spine. The unit drains carry 95 to
+   100 fF each against the 5 fF estimate, and V_i 165 fF in woltam_idc against 20 fF.
 
 Repeatable GDS
    KLayout wrote time stamps into the GDS, so two runs differed. The script turns them off.
@@ -401,19 +402,89 @@ Loop on the extracted integrator
    With every drawn cell extracted, conv at tt and 0.65 V read codes up to 7 with V_i swinging over 0.42 to
    0.56 V in a four- to five-clock cycle (7.4 to 8.6 % FS mean error, 70 mV of V_i change). The same run with
    only woltam_idc from the schematic settled (codes up to 4, 5 mV), and with only woltam_fbarray from the
-   schematic it did not, so the extracted integrator causes it. Its detector nodes carry 54 fF (DET) and
-   108 fF (DI) of wiring against 2 fF estimated, and DET couples 21 fF to the second stage. A detector four
+   schematic it did not, so the extracted integrator causes it. Its detector nodes carried 54 fF (DET) and
+   108 fF (DI) of wiring against 2 fF estimated, and DET coupled 21 fF to the second stage. A detector four
    times wider (8/1 and 1.6/1) did not stop the cycle and was taken back, since it would also draw more crowbar
-   current. The integrator's wiring is to be redrawn short around the detector.
+   current.
 
-Skew of the extracted array
-   The extracted woltam_fbarray reads 55 ps of window skew and an array INL of 0.93 % FS at tt without
-   mismatch (unit charges up to 2.2 % apart), since each unit's driver and drain wiring has its own length in
-   the track scheme. The unit drivers and drains need wiring of equal length.
+   With the wiring, the crossing came at V_i of 0.49 to 0.52 V instead of 0.547 V, and DET stayed high through
+   P1 whenever V_i sat within about 30 mV above the threshold, so the next P2 started already crossed. The first
+   inverter slews DET with less than 1 uA near its threshold, so DET's capacitance sets the recovery. The
+   detector now has two small rows of its own: DET carries 11.3 fF and couples 1.6 fF to DET2, DI 68 fF with
+   0.4 fF to DET2. A first redraw with the detector at the end of the shared rows (DET 31.8 fF) still cycled
+   (codes up to 7, 4.98 % FS, 31.6 mV). With the final drawing conv at tt (extracted core) reads:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Level
+        - Code error (% FS)
+        - V_i change (mV)
+        - Highest code
+      * - 0.55 V
+        - 5.28
+        - 15.1
+        - 4
+      * - 0.65 V
+        - 5.97
+        - 24.2
+        - 6
+      * - 0.75 V
+        - 8.01
+        - 16.9
+        - 7
+
+   0.55 V has settled, 0.65 V still jumps between codes and 0.75 V cycles (codes 6 0 6 3 3 7 1 3 7 0 ...).
+   With every DET wiring capacitance deleted from the extracted netlist, 0.65 V held codes up to 5 (7.7 % FS,
+   11.7 mV), so DET's 11 fF is the main remaining cause. About 3.3 % FS of the error comes from the extracted
+   array's lower Q_u (122.2 against 125.5 fC). A detector stage that drives DET harder or resets it each
+   clock is the next step, in the schematic.
+
+Window skew and unit drains of the extracted array
+   The extracted woltam_fbarray read 55 ps of window skew and an array INL of 0.93 % FS at tt without
+   mismatch (unit charges up to 2.2 % apart), since each unit's driver and drain wiring had its own length in
+   the track scheme. The drains are now one group of equal length, each between two VSS shields, and each
+   unit's drivers sit in one column beside it, so SEL and SELB are short and alike. The skew fell to 12.4 ps,
+   but the INL did not follow (1.36 % FS at tt, 1.24 % FS at ff_hot, nominal). Trials on the schematic array
+   at tt showed why: 100 fF more on every drain moved INL to 0.017 % FS and 50 fF on SEL and SELB to 0.21 %,
+   while deleting DUMP's wiring from the extracted array brought it from 1.74 to 0.196 %. DUMP swings with
+   the code (0.59 V at code 0 down to 0.02 V at code 7, one diode carrying every dumped unit), and its
+   coupling to each drain (3.7 to 5.4 fF, 3 fF of it inside the MD switch's own strips) turns that swing into
+   charge, a long first unit step and a short last one. INL followed the coupling: 5.4 fF gave 1.91 %, 5.2 fF
+   1.74 % and 3.7 fF 1.36 %. A DUMP node held at a level independent of the code is needed, in the schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Drawing of the array (tt, nominal)
+        - INL (% FS)
+        - Skew (ps)
+      * - drains at 2.4 um pitch, SEL and SELB grouped
+        - 1.42
+        - 36.9
+      * - VSS shields on the drains
+        - 1.58
+        - 34.5
+      * - shields on SEL and SELB as well
+        - 1.36
+        - 24.2
+      * - SEL and SELB local
+        - 1.74
+        - 11.6
+      * - DUMP local
+        - 1.91
+        - 11.6
+      * - V_i and DUMP tracks nearest the switches (kept)
+        - 1.36
+        - 12.4
 
 V_X of the extracted bias
    The vtc bench on the extracted bias and V-to-I read V_X of 0.239, 0.208 and 0.257 V against 0.251, 0.222
-   and 0.269 V on the schematics. No cause was found yet. It moves the code by about 3.5 % FS at tt.
+   and 0.269 V on the schematics. M1 was drawn as two 4 um fingers, while the schematic and the replica M1R
+   have one 8 um finger, and the narrow-width effect of the model raised M1's V_GS (0.2383 V with only M1
+   split in the schematic). LVS merges the two fingers, so it could not catch this. M1 is now one finger, and
+   the extracted V_X reads 0.252, 0.223 and 0.269 V with a VTC INL of 0.066, 0.087 and 0.094 % FS (before
+   the headroom change of the V-to-I).
 
 Largest step of the fbarray bench
    The array bench ran with a 5 ps largest step. At 20 ps its figures moved by 0.008 % FS in INL (0.935 to
