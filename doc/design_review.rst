@@ -36,8 +36,8 @@ First review
      - At R_in = 83 kOhm the thermal noise of the V-to-I reaches 125 to 154 uV rms in 1 MHz.
      - costs sndr margin
      - Impedance scaled down to R_in = 33 kOhm, I_u = 10 uA, I_b1 = 2.5 uA.
-     - ``make noise``: 98 uV rms for the V-to-I and its bias, an estimate from ``.noise``. The units' noise
-       and the model's noise term come later with the model.
+     - ``make noise``: 109.7 uV rms for the V-to-I and its bias and 138.8 uV with the array at tt, an estimate
+       from ``.noise`` (row input_noise, pending). The model's noise term comes later with the model.
    * - D4
      - A delay chain that passes the two window edges as opposite transitions stretches T_w by 80 to 145 ps.
      - blocks model_agreement
@@ -80,7 +80,8 @@ First review
      - blocks range at crossings
      - The ring is starved from a switched-MIM reference clocked by CLK.
      - Project row gro_k on the ``gro`` bench at every corner (``make gro`` prints it): 7.5 at tt, 7.6 at
-       ff_hot, 5.6 at ss_cold, which is pending. ``make crossings`` runs the gro bench at the four crossings.
+       ff_hot, 5.6 at ss_cold, which is pending. ``make crossings`` ran the gro bench at the four crossings:
+       5.7 at ss, 1.08 V and -40 C, 7.4 to 7.55 at the other three.
    * - D10
      - With a full-scale input the oscillator could start while feedback units still source.
      - costs margin at full scale
@@ -154,13 +155,16 @@ Review of the first landing
    * - L3
      - The feedback units' noise was left out of the estimate.
      - costs sndr
-     - The estimate now holds the V-to-I, bias and array (162 uV rms at tt). Not yet mended.
+     - The estimate now holds the V-to-I, bias and array, and weights the gate line's share of the array by the
+       duty squared. Bias mirrors at L = 8 um; a gate-line filter and L = 12 um were tried and dropped. 138.8 uV
+       rms at tt, against 100 (see the design notes).
      - ``noise`` bench, an estimate from ``.noise``, row input_noise (pending).
    * - L4
      - At ff_hot and 0.45 V the follower device M1 leaves saturation.
      - costs vtc_inl
-     - Not mended: three size changes each pushed M1 or M2 out of saturation; a level shift is needed.
-     - ``headroom`` bench, row saturation_margin in its own schematic configuration (pending).
+     - A PMOS level shift (MLS) between M1's drain and the drive, with M2 and MM at 40/8 and 0.3 pF across MLS
+       for the FVF's phase margin. Least margin 61, 79 and 34 mV at tt, ss_cold and ff_hot.
+     - ``headroom`` bench, row saturation_margin in its own schematic configuration.
    * - L5
      - The test-mode figures came from 16 clocks scaled by four after too short a start.
      - test-mode rows on a stand-in
@@ -209,6 +213,7 @@ Review of the first landing
    * - L13
      - Q_u falls as V_i rises, so the feedback charge carries a signal-dependent error.
      - costs sfdr
-     - Not mended: trial netlists show the dump node's level as the main term.
-     - ``unitcharge`` prints ``q_u_low_fc``, ``q_u_high_fc``, row unit_charge_swing (pending); the model comes
-       next.
+     - Not mended: trial netlists show the dump node's level as the main term, and the drawn array shows that
+       DUMP's code-dependent level also costs INL through its coupling to the drains.
+     - ``unitcharge`` prints ``q_u_low_fc``, ``q_u_high_fc`` and the size of the change, row unit_charge_swing
+       (pending, 3.89 % at tt); the model comes next.
