@@ -266,16 +266,29 @@ Noise of the array and bias
    topology, V_X or the unit current (input_noise is pending).
 
 Reference charge at ss_cold
-   The pump's switches sit near 0.57 V. At ss and -40 C the PMOS switch is in weak inversion there, so the pump
-   falls 27 to 41 mV short of the master and dummy and delivers C_ref (VDD - 82 mV), 0.920 of C_ref x VDD.
-   Switches four times wider gave 0.890 and half as wide 0.871. Master and dummy near 0.2 to 0.3 V with NMOS
-   switches, and more holding capacitance against the 118 mV ripple, are the proposed fix (reference_charge and
-   gro_k are pending).
+   The pump's switches sat near 0.57 V. At ss and -40 C both halves of each transmission gate were near
+   threshold there, so the pump fell 41 mV short of the dummy and 26 mV short of the master and delivered
+   0.920 of C_ref x VDD. Switches four times wider gave 0.890 and half as wide 0.871. NMOS mirror devices four
+   times wider (8/2) now bring the master and dummy to about 0.42 V at ss_cold (0.36 V at tt, 0.30 V at
+   ff_hot), where the NMOS switch (6 um) settles and the PMOS (12 um) mostly cancels its injected charge, with
+   drivers four times wider. The dummy still ended its phase off the master (-6, +11 and +24 mV at ss_cold, tt
+   and ff_hot), so a third dummy diode and a fourth source shorten its recovery. The ``gro`` bench reads
+   0.999, 0.990 and 1.005 (0.996, 0.985 and 1.003 without the extra dummy devices). The oscillator draws about
+   26 uA more at tt. Other trials at ss_cold: NMOS switches 12 um with the old mirror 0.953, the wider mirror
+   alone 0.976, with PMOS holding capacitors 0.977, and with 9 um NMOS switches 0.982.
 
 Oscillator stages at ss_cold
    Driving each starved pair from the buffered PH node gave K of 5.75 at ss_cold and 7.4 at tt. At 1.08 V and
    -40 C the two thresholds add up to nearly VDD, so any mid-rail detector on the slow stage ramp is weak, and
    the ratio to tt got worse. It was not adopted.
+
+   At ss_cold each step waits 0.7 to 0.86 ns after its input crosses mid-rail before its output moves, against
+   0.22 to 0.49 ns at tt, while the slew itself is alike. Wider inverter devices with the load reset for K at
+   tt trade ss_cold against ff_hot (tt / ss_cold / ff_hot): 8/4 um with 20 fF gave 6.9 / 6.3 / 5.6, 4/2 um with
+   32 fF 7.7 / 6.2 / 6.9, 4/1 um with 35 fF 7.7 / 6.0 / 7.2. Wider starving mirrors raise K at every corner
+   alike (NMOS and PMOS copies wider: 9.9 / 7.4 / 10.0), so the ratio to tt stays near 0.75. The wider NMOS
+   mirror of the reference fix raised K at tt to 8.6, and the stage loads went from 40 to 47 fF (7.45 / 5.75 /
+   7.55). A different stage or gain reference is needed (gro_k is pending).
 
 Reference settling
    After the clock starts the reference error falls about three times every 100 ns, and at the first measured

@@ -149,9 +149,10 @@ Review of the first landing
    * - L2
      - The switched-MIM reference delivers 0.92 of C_ref x VDD at ss_cold.
      - blocks gro_k
-     - Not mended: two switch sizes read worse. Master and dummy at a lower level with NMOS switches are the
-       proposed fix.
-     - ``gro`` prints ``q_ref_ratio``, row reference_charge (pending).
+     - NMOS mirror devices four times wider put the master and dummy near 0.42 V at ss_cold, where the NMOS
+       switch settles; wider switches and drivers, and a third dummy diode. 0.999, 0.990 and 1.005 at tt,
+       ss_cold and ff_hot.
+     - ``gro`` prints ``q_ref_ratio``, row reference_charge.
    * - L3
      - The feedback units' noise was left out of the estimate.
      - costs sndr
