@@ -593,42 +593,43 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
 
 set devices {
     MNC0 {n {IBIAS VCN N0 VSS} 32 2 4}
-    MN0  {n {N0 IBIAS VSS VSS} 8 4 4}
+    MN0  {n {N0 IBIAS VSS VSS} 8 8 4}
     MNC1 {n {IB1 VCN N1 VSS} 8 2 1}
-    MN1  {n {N1 IBIAS VSS VSS} 2 4 1}
+    MN1  {n {N1 IBIAS VSS VSS} 2 8 1}
     MNC2 {n {IU VCN N2 VSS} 128 2 16}
-    MN2  {n {N2 IBIAS VSS VSS} 32 4 16}
+    MN2  {n {N2 IBIAS VSS VSS} 32 8 16}
     MNC3 {n {PG VCN N3 VSS} 32 2 4}
-    MN3  {n {N3 IBIAS VSS VSS} 8 4 4}
-    MN4  {n {VCP IBIAS VSS VSS} 2 4 1}
-    MN5  {n {LVL IBIAS VSS VSS} 4 4 2}
-    MNB  {n {VCN VCN VSS VSS} 1 6 1}
+    MN3  {n {N3 IBIAS VSS VSS} 8 8 4}
+    MN4  {n {VCP IBIAS VSS VSS} 2 8 1}
+    MN5  {n {LVL IBIAS VSS VSS} 4 8 2}
+    MNB  {n {VCN VCN VSS VSS} 1 8 1}
     MSU  {n {IBIAS IBIAS VCN VSS} 1 1 1}
     MB   {n {VDD LVLG LVL VSS} 8 1 1}
-    M1R  {n {DR VFG LVL VSS} 8 1 1}
-    MP0  {p {P0 PG VDD VDD} 16 4 4}
+    M1R  {n {VFG VFG LVL VSS} 8 1 1}
+    MP0  {p {P0 PG VDD VDD} 16 8 4}
     MPC0 {p {PG VCP P0 VDD} 64 2 4}
-    MP1  {p {P1 PG VDD VDD} 16 4 4}
+    MP1  {p {P1 PG VDD VDD} 16 8 4}
     MPC1 {p {IR VCP P1 VDD} 64 2 4}
-    MP2  {p {P2 PG VDD VDD} 4 4 1}
+    MP2  {p {P2 PG VDD VDD} 4 8 1}
     MPC2 {p {VFG VCP P2 VDD} 16 2 1}
-    MP3  {p {P3 PG VDD VDD} 4 4 1}
+    MP3  {p {P3 PG VDD VDD} 4 8 1}
     MPC3 {p {LVLG VCP P3 VDD} 16 2 1}
-    MP4  {p {VCN PG VDD VDD} 4 4 1}
-    MPB  {p {VCP VCP VDD VDD} 2 3 1}
+    MP4  {p {VCN PG VDD VDD} 4 8 1}
+    MPB  {p {VCP VCP VDD VDD} 2 8 1}
     MPL  {p {VSS VSS LVLG LVLG} 10.5 4 1}
-    XRS  {rppd {VFG DR} 0.5 35}
     XCF  {mim {VFG VSS} 18.3 18.3}
 }
 
-# mirrors and cascodes each in a row symmetric about its middle
+# mirrors and cascodes each in a row symmetric about its middle, the NMOS mirror at L = 8 um folded into two
+# alike rows with MN5 on the diagonal
 set rows {
-    {n VSS {dummy:MN0 MN2*2 MN0*1 MN3*1 MN2*2 MN0*1 MN3*1 MN2*2 MN5*1 MN2*2 MN1 MN4 MN2*2 MN5*1 MN2*2 MN3*1 MN0*1 MN2*2 MN3*1 MN0*1 MN2*2 dummy:MN0 MNB}}
+    {n VSS {dummy:MN0 MN2*2 MN0*1 MN3*1 MN2*2 MN5*1 MN1 MN2*2 MN3*1 MN0*1 MN2*2 dummy:MN0 MNB}}
+    {n VSS {dummy:MN0 MN2*2 MN0*1 MN3*1 MN2*2 MN4 MN5*1 MN2*2 MN3*1 MN0*1 MN2*2 dummy:MN0}}
     {n VSS {dummy:MNC0 MNC2*2 MNC0*1 MNC3*1 MNC2*2 MNC0*1 MNC3*1 MNC2*2 MNC2*2 MNC1 MNC2*2 MNC2*2 MNC3*1 MNC0*1 MNC2*2 MNC3*1 MNC0*1 MNC2*2 dummy:MNC0 MB M1R MSU}}
     {p VDD {dummy:MP0 MP0*1 MP1*1 MP0*1 MP1*1 MP2 MP4 MP3 MP1*1 MP0*1 MP1*1 MP0*1 dummy:MP0 MPB}}
     {p VDD {dummy:MPC0 MPC0*1 MPC1*1 MPC0*1 MPC1*1 MPC2 MPC3 MPC1*1 MPC0*1 MPC1*1 MPC0*1 dummy:MPC0}}
     {p LVLG {MPL}}
-    {c {} {XRS XCF}}
+    {c {} {XCF}}
 }
 draw_cell woltam_bias $devices $rows {VDD VSS IBIAS VFG IB1 IU IR}
 
@@ -636,23 +637,32 @@ draw_cell woltam_bias $devices $rows {VDD VSS IBIAS VFG IB1 IU IR}
 set devices {
     XRIN {rppd_matched {VIN X} 1 128.2}
     MPD  {p {IB1 IB1 VDD VDD} 4.5 8 1}
-    MPS  {p {DRV IB1 VDD VDD} 4.5 8 1}
-    M1   {n {DRV VFG X VSS} 8 1 1}
-    M2   {n {X GATE VSS VSS} 8 8 2}
-    MM   {n {Y GATE VSS VSS} 8 8 2}
+    MPS  {p {D1 IB1 VDD VDD} 4.5 8 1}
+    MPS2 {p {D1 IB1 VDD VDD} 0.5 8 1}
+    MPX  {p {NX IB1 VDD VDD} 0.5 8 1}
+    M1   {n {D1 VFG X VSS} 8 1 1}
+    M2   {n {X GATE VSS VSS} 40 8 2}
+    MM   {n {Y GATE VSS VSS} 40 8 2}
     MC   {n {IM CASGATE Y VSS} 24 1 4}
+    MNX  {n {NX NX VSS VSS} 4 8 1}
+    MNS  {n {DRV NX VSS VSS} 4 8 1}
+    MLS  {p {DRV VSS D1 D1} 1.5 10 1}
     MPT  {p {TAIL IB1 VDD VDD} 2 4 1}
     MPA  {p {CASDRV Y TAIL VDD} 4 1 1}
     MPB  {p {LOAD X TAIL VDD} 4 1 1}
     MNA  {n {CASDRV LOAD VSS VSS} 1 6 1}
     MNB  {n {LOAD LOAD VSS VSS} 1 6 1}
     XCC  {mim {GATE VSS} 20 20}
+    XCFF {mim {D1 DRV} 14.1 14.1}
 }
+
+# M2 and MM in 20 um halves to interleave them, MLS in a well of its own on D1
 set rows {
-    {n VSS {dummy:M2 M2*1 MM*1 MM*1 M2*1 dummy:M2 M1 MC dummy:MNA MNA MNB dummy:MNA}}
-    {p VDD {dummy:MPD MPD MPS dummy:MPD MPT dummy:MPA MPA MPB dummy:MPA}}
+    {n VSS {dummy:M2 M2*1 MM*1 MM*1 M2*1 dummy:M2 M1 MC dummy:MNA MNA MNB dummy:MNA dummy:MNX MNX MNS dummy:MNX}}
+    {p VDD {dummy:MPD MPD MPS dummy:MPD MPT dummy:MPA MPA MPB dummy:MPA dummy:MPX MPS2 MPX dummy:MPX}}
+    {p D1 {MLS}}
     {c {} {XRIN}}
-    {c {} {XCC}}
+    {c {} {XCC XCFF}}
 }
 draw_cell woltam_vtoi $devices $rows {VDD VSS VIN IM DRV GATE VFG IB1 CASDRV CASGATE}
 
