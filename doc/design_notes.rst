@@ -497,7 +497,16 @@ V_X of the extracted bias
    have one 8 um finger, and the narrow-width effect of the model raised M1's V_GS (0.2383 V with only M1
    split in the schematic). LVS merges the two fingers, so it could not catch this. M1 is now one finger, and
    the extracted V_X reads 0.252, 0.223 and 0.269 V with a VTC INL of 0.066, 0.087 and 0.094 % FS (before
-   the headroom change of the V-to-I).
+   the headroom change of the V-to-I). With the level shift drawn, RS gone and M2 and MM in 20 um fingers
+   (interleaved M2 MM MM M2), the extracted V_X lies within 0.07 mV of the schematic at every corner (0.2536,
+   0.2248 and 0.2690 V) and the VTC INL reads 0.0098, 0.0066 and 0.0088 % FS. The FVF's unity gain falls from
+   2.75 to 2.23 MHz at tt with the 142 fF of wiring on GATE (5 fF estimated), and its phase margin stays at 80
+   to 81 deg.
+
+Width of the bias mirror
+   At L = 8 um the NMOS mirror of the bias, drawn as one row of 30 fingers, made the cell 288 um wide with
+   1.39 pF of wiring. It is folded into two identical rows, each symmetric about its middle with MN5 on the
+   diagonal, which gives 161.9 x 139.9 um and 1.24 pF with the same VTC figures.
 
 Largest step of the fbarray bench
    The array bench ran with a 5 ps largest step. At 20 ps its figures moved by 0.008 % FS in INL (0.935 to
