@@ -50,6 +50,11 @@ while n < clocks
   let y[n] = (b0 gt half) + (b1 gt half) + (b2 gt half) + (b3 gt half) + (b4 gt half) + (b5 gt half) + (b6 gt half)
   let n = n + 1
 end
-wrdata codes.txt y
+
+* y takes the transient's time as its scale, and wrdata then ran past its end and crashed
+set transient = "$curplot"
+setplot new
+let codes = {$transient}.y
+wrdata codes.txt codes
 rusage time totiter traniter tranpoints
 .endc
