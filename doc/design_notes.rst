@@ -304,7 +304,18 @@ Operating point of the gro bench
 Dynamic linearity
    ``make sine`` runs the converter at tt on a -6 dBFS sine at 312.5 kHz, coherent with 256 measured clocks,
    and prints the second and third harmonics from a least-squares fit with the in-band floor of that estimate.
-   It takes about 300 clocks of one core and has not been run yet, so no harmonic of the transistors is known.
+   Its first run (schematic, the state of issue 7's first stop) took 72 minutes of one core. The transient
+   finished, but ngspice then crashed in ``wrdata``: the code vector took the transient's time as its scale,
+   and the file ran past the 256 codes. The deck now writes the codes from a plot of their own.
+
+   The fit of the 256 codes of that run reads a carrier of 0.591 codes (the transfer is about 6 codes a volt,
+   as in ``conv``), h2 at -38.2 dBc and h3 at -38.4 dBc, with an in-band floor of -38.0 dBc a bin. Neither
+   harmonic stands above the floor, so the record cannot show whether one reaches -50 dBc. The floor is
+   nearly flat from bin 1 (-37.1 dBc) to bin 12 (-35.1 dBc), where a second-order loop's quantization noise
+   would rise about 40 dB a decade and lie far lower in band. The record starts four clocks after reset, while
+   V_i still moves by 12 to 28 mV over 16 clocks in ``conv``, but that would raise the lowest bins only. The
+   cause of the flat floor is not found, and it bears on the sndr row, which the model of the next issue
+   judges.
 
 Crossings
    ``make crossings`` ran every block bench once at the four crossings (``crossings/``, schematic, on the state
