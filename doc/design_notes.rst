@@ -212,6 +212,41 @@ Unit charge against V_i
    2.2 %, and a dump node forced to V_i as well to +0.7 %, so the dump node's level is the main term and the
    switch's channel charge the rest. Neither is in the schematic yet (unit_charge_swing is pending).
 
+   A fixed dump level does not help: DUMP held at 0.55 V by an ideal source read 3.90 % at tt, as the diode
+   does. Every unit dumps before the window, and the loss comes from each drain jumping from DUMP to V_i when
+   the window opens, which costs C_d (V_i - V_DUMP) of its charge. DUMP must follow V_i: an ideal follower
+   gives 0.31 % at tt and 0.46 % at ff_hot.
+
+   A follower was then tried in place of XMDUMP (ten devices, 16.6 uA at tt): an NMOS pair compares DUMP with
+   V_i and drives MSINK (10/0.5), which sinks the dumped current, MKEEP keeps MSINK on at code 7, and 100 fF
+   from SINKGATE to DUMP sets the loop's speed. The first version was still 60 mV low at the window's end at
+   code 7, because DUMP recovered at the keep-alive current once MSINK had turned off. The final trial reads:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (tt / ss_cold / ff_hot, schematic)
+        - Diode
+        - Follower
+      * - unitcharge q_u_change_pct
+        - 3.889 / 2.015 / 5.307
+        - 0.233 / 0.095 / 2.038
+      * - fbarray INL, nominal (% FS)
+        - 0.049 / 0.056 / 0.027
+        - 0.010 / 0.015 / 0.018
+      * - fbarray INL with 5 fF from DUMP to each drain (% FS)
+        - 1.924 / 1.625 / 2.145
+        - 0.080 / 0.040 / 0.565
+      * - conv at tt and 0.65 V, code error (% FS)
+        - 1.356
+        - 2.389
+
+   At ff_hot MSINK carries the keep-alive current with about 0.17 V on its gate, below the pair's tail, so
+   the V_i-side device leaves saturation and DUMP sits 50 to 110 mV below V_i at codes 5 to 7. A narrower
+   MSINK ran out of gate swing at ss_cold (1.99 %) and more keep-alive current did not help. The conv error
+   rose, probably because the unit step fell 4.7 % (q_u 19.49 against 20.46 mV), which was not followed up.
+   The follower was not adopted; the trial netlists are kept out of the product.
+
 Sign of the unit charge change
    The ``unitcharge`` bench printed the signed change of Q_u against the row's maximum, so a fall of 3.9 % read
    as within 0.1 % at tt and ff_hot, and the row failed only because the bench found no operating point at
