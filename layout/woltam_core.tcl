@@ -225,6 +225,14 @@ proc compare_order {order first second} {
     return [string compare [lindex $first 2] [lindex $second 2]]
 }
 
+# a terminal facing up meets the low half of the channel above its row, one facing down the high half below
+proc terminal_track {track_y row_index net direction} {
+    if {$direction eq "up"} {
+        return [dict get $track_y [list [expr {$row_index + 1}] low $net]]
+    }
+    return [dict get $track_y [list $row_index high $net]]
+}
+
 proc compare_tracks {track_y first second} {
     return [expr {[dict get $track_y $first] < [dict get $track_y $second] ? -1 : 1}]
 }
@@ -392,11 +400,7 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
         foreach terminal [lindex $row 2] {
             lassign $terminal net sx sy layer direction
             set sy [expr {$origin + $sy}]
-            if {$direction eq "up"} {
-                set track [dict get $track_y [list [expr {$row_index + 1}] low $net]]
-            } else {
-                set track [dict get $track_y [list $row_index high $net]]
-            }
+            set track [terminal_track $track_y $row_index $net $direction]
             lappend straps [list $net $sx [expr {min($sy, $track)}] [expr {max($sy, $track)}]]
         }
         incr row_index
@@ -513,11 +517,7 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
         foreach terminal $terminals {
             lassign $terminal net sx sy layer direction
             set sy [expr {$origin + $sy}]
-            if {$direction eq "up"} {
-                set track [dict get $track_y [list [expr {$row_index + 1}] low $net]]
-            } else {
-                set track [dict get $track_y [list $row_index high $net]]
-            }
+            set track [terminal_track $track_y $row_index $net $direction]
             rect m3 [expr {$sx - $half_strap}] [expr {min($sy, $track) - 0.16}] [expr {$sx + $half_strap}] [expr {max($sy, $track) + 0.16}]
             if {$layer eq "m2"} {square via2 $sx $sy 0.2}
             lappend track_vias [list $sx $track]
