@@ -183,6 +183,14 @@ Looser tolerance on the charge-corrected mean
    error of the integration. reltol 1e-3 with KLU stopped with "timestep too small" at RST_N. Both were
    dropped and the decks keep reltol 1e-4.
 
+Late feedback bit at ss_cold
+   After the oscillator and V-to-I changes of this round, conv at ss_cold and 0.65 V found one late bit: in
+   the sixth measured clock fb2 was still low 0.14 ns before the window opened and rose 0.49 ns after it. The
+   14 other conv runs found none, and the ``timing`` bench, which steps the code between 7 and 0, leaves
+   0.28 ns at ss_cold. A code change that the timing stimulus does not make, or a sampler flip-flop that
+   resolves late when a ring phase moves near the sampling edge, is suspected. It has not been analysed
+   (fb_settled is pending).
+
 Steering switch of I_m
    The 1/0.13 NMOS that carries I_m into V_i held the output cascode's drain 60 to 110 mV below V_i at ss_cold.
    It is now 4 um wide, about 15 mV at ss_cold.

@@ -117,7 +117,8 @@ Second review
        (1.84 and 2.62 ns at ss_cold). With the shorter line, conv at ss_cold had found 1 and 2 late bits at
        0.55 and 0.65 V.
      - Project row fb_settled on ``conv``: a bit that changes within 0.2 ns before the window opens, or while it
-       is open, counts as a failure.
+       is open, counts as a failure. One such bit was found at ss_cold and 0.65 V after this round's oscillator
+       change (pending, see the design notes).
    * - R3
      - A reference that delivers C_ref (VDD - V_GS) a clock cannot hold K within 6.8 to 8.2 over process and
        temperature.
