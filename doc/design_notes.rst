@@ -434,8 +434,10 @@ Crossings
         - 0.037
 
    K at ss and -40 C is as low as at ss_cold (gro_k is pending), and the reference falls below 0.99 of
-   C_ref x VDD at every 1.08 V crossing, not only at ss_cold (reference_charge is pending). Every other figure
-   holds its row's limit.
+   C_ref x VDD at every 1.08 V crossing, not only at ss_cold (reference_charge was then pending). Every other
+   figure holds its row's limit. The oscillator reference and the V-to-I were changed after this run (see
+   "Reference charge at ss_cold" and "Follower headroom"), and the crossings have not been run again on them,
+   so the corners are not closed.
 
 fbarray operating point
    At the ss, 1.08 V, -40 C crossing the ``fbarray`` bench found no operating point (gmin and source stepping
