@@ -42,7 +42,7 @@ Rows that are not met stand in `signoff/pending`, which CI prints.
 | Test-mode slope ratio to tt | 0.75 to 1.25 | ss_cold 0.71 (112 against 158 counts/V, pending), ff_hot 1.18 (187 counts/V) | testmode, schematic |
 | VTC INL | 0.3 % FS | 0.010 / 0.007 / 0.010 % FS | vtc, schematic (extracted: see the drawn core) |
 | Feedback array INL, worst of 20 samples | 0.3 % FS | 0.261 % FS | fbarray, tt, 20 fixed seeds, schematic |
-| FVF phase margin | 45 deg | 81.3 / 80.9 / 81.6 deg (extracted 80.4 / 81.0 / 79.7) | fvf, schematic |
+| FVF phase margin | 45 deg | 81.1 / 80.6 / 81.3 deg (extracted 80.4 / 81.0 / 79.7) | fvf, schematic |
 | Output cascode phase margin, both ends of the V_i swing | 45 deg | 51.9 / 51.3 / 52.8 deg | cascode, schematic |
 | Oscillator reference at the first measured clock | 1 % | 0.020 / 0.036 / 0.086 % | startup, schematic |
 | Oscillator K, steps in one P2 window | 6.8 to 8.2 (project row) | 7.45 / 5.75 / 7.55 (pending) | gro, schematic |
