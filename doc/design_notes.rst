@@ -164,7 +164,8 @@ Window line at ss_cold
    fb path was the sampling delay cell, which put SCLK 0.86 ns after CLK fall while the oscillator gate closes
    at 0.37 ns. SCLK now comes from the input inverter through one buffer (0.42 ns at ss_cold), and the window
    line is four inverter and delay-cell pairs and two inverters. The ``timing`` bench reads t_f of 1.39, 1.94
-   and 1.11 ns and 0.36, 0.28 and 0.38 ns from the last fb bit to the window at tt, ss_cold and ff_hot.
+   and 1.11 ns and 0.36, 0.28 and 0.38 ns from the last fb bit to the window at tt, ss_cold and ff_hot (the
+   margin grew to about 0.48 ns when SCLK got its own inverter, see "Late feedback bit at ss_cold").
 
 RC window line
    Two matched rppd and MIM stages were tried in place of the delay cells, since they switch fewer nodes (a
@@ -184,12 +185,30 @@ Looser tolerance on the charge-corrected mean
    dropped and the decks keep reltol 1e-4.
 
 Late feedback bit at ss_cold
-   After the oscillator and V-to-I changes of this round, conv at ss_cold and 0.65 V found one late bit: in
-   the sixth measured clock fb2 was still low 0.14 ns before the window opened and rose 0.49 ns after it. The
-   14 other conv runs found none, and the ``timing`` bench, which steps the code between 7 and 0, leaves
-   0.28 ns at ss_cold. A code change that the timing stimulus does not make, or a sampler flip-flop that
-   resolves late when a ring phase moves near the sampling edge, is suspected. It has not been analysed
-   (fb_settled is pending).
+   After the oscillator and V-to-I changes of this round, conv at ss_cold and 0.65 V found one late bit, in
+   the sixth measured clock. A rerun of the same deck with the ring, sampler and fb nodes saved (``signoff
+   sim`` at ss_cold, same netlists) gave the same code sum and the same late bit and showed its cause: the ring
+   still ran when the sampler clocked, since SCLK rose 0.46 ns after CLK fall and the oscillator gate EN fell
+   only at 0.62 ns (CLKP at 0.36 ns, then the and4). PH6 rose 0.17 ns before SCLK, inside the flip-flop's
+   setup time, and its first flip-flop answered in 0.67 ns instead of 0.33 ns, so fb2 rose 0.07 ns before the
+   window opened instead of at least 0.2 ns before. A ring phase can land that close to SCLK in any clock,
+   and the chance of a late bit falls with the time the flip-flop has left to resolve. Stopping the ring before
+   the sample would take about 0.8 ns more of t_f (the gate and the phase buffers are slow at ss_cold), which
+   the window_delay row does not allow, so SCLK now comes from CLK through one inverter of its own. The
+   ``timing`` bench reads a margin of 0.49 / 0.48 / 0.48 ns at tt / ss_cold / ff_hot (was 0.36 / 0.28 /
+   0.38 ns) with t_f unchanged. A step that the ring takes between the sample and the gate's closing is
+   counted in the next clock, so no step is lost.
+   With it, conv at ss_cold (``signoff sim``, schematic) finds no late bit at 0.45, 0.65 and 0.85 V, with code
+   errors of 1.68 / 1.51 / 4.10 % FS and V_i changes of 34.1 / 35.4 / 37.8 mV over the 16 measured clocks.
+
+V_i at the ends of full scale
+   The project row full_scale_settled holds V_i's change between the first and last of the 16 measured clocks
+   to 40 mV, two unit steps, at 0.45 and 0.85 V. Before the sampling clock moved, conv read 27.8 / 24.1 mV at
+   tt, 34.5 / 56.6 mV at ss_cold and 19.8 / 12.8 mV at ff_hot (0.45 / 0.85 V, clean-clone CI run); after it,
+   ``signoff sim`` runs of the same deck read 7.5 / 44.8, 34.1 / 37.8 and 21.8 / 33.3 mV. A figure that moves
+   by 20 mV when the sample comes 0.25 ns earlier follows the loop's idle pattern near codes 0 and 7, whose
+   period is longer than the 16 measured clocks, rather than a slow settling after reset; the code error at
+   both ends stays within its row at every corner. It has not been mended, and full_scale_settled is pending.
 
 Steering switch of I_m
    The 1/0.13 NMOS that carries I_m into V_i held the output cascode's drain 60 to 110 mV below V_i at ss_cold.
@@ -361,8 +380,9 @@ Dynamic linearity
    judges.
 
 Crossings
-   ``make crossings`` ran every block bench once at the four crossings (``crossings/``, schematic, on the state
-   of issue 7's first stop). The table gives the figures that rows judge at the three corners.
+   ``make crossings`` ran every block bench once at the four crossings (``crossings/``, schematic). The table
+   gives the figures of its second run, on the state with the reference, V-to-I and sampling-clock changes of
+   this round (issue 7, second stop), for the rows that judge them at the three corners.
 
    .. list-table::
       :header-rows: 1
@@ -373,71 +393,72 @@ Crossings
         - ss, bcs, 1.32 V
         - ff, wcs, 1.08 V
       * - gro K
-        - 5.7
-        - 7.4
-        - 7.55
+        - 5.85
+        - 7.6
+        - 7.45
         - 7.4
       * - gro q_ref_ratio
-        - 0.928
-        - 0.986
-        - 0.994
-        - 0.987
+        - 0.992
+        - 1.001
+        - 0.998
+        - 0.999
       * - gro steps_max
-        - 4.85
-        - 6.55
+        - 5.0
         - 6.75
-        - 6.6
+        - 6.7
+        - 6.65
       * - gro edges_after_reset
         - 1
         - 1
         - 1
         - 1
       * - startup error (%)
-        - 0.09
-        - 0.64
-        - 0.11
-        - 0.29
+        - 0.003
+        - 0.034
+        - 0.072
+        - 0.028
       * - timing t_f (ns)
         - 1.94
         - 1.49
         - 1.37
         - 1.41
       * - timing fb margin (ns)
-        - 0.29
-        - 0.45
-        - 0.35
-        - 0.37
+        - 0.49
+        - 0.58
+        - 0.48
+        - 0.50
       * - vtc INL (% FS)
-        - 0.063
-        - 0.202
-        - 0.038
-        - 0.018
+        - 0.0066
+        - 0.016
+        - 0.0095
+        - 0.0095
       * - vtc V_X (V)
-        - 0.222
-        - 0.264
-        - 0.257
-        - 0.242
+        - 0.2248
+        - 0.2643
+        - 0.2592
+        - 0.2438
       * - fvf phase margin (deg)
-        - 83.9
-        - 85.9
-        - 84.9
-        - 84.8
+        - 79.9
+        - 82.3
+        - 80.6
+        - 81.3
       * - cascode phase margin (deg)
         - 51.6
-        - 51.8
-        - 51.5
-        - 51.4
+        - 53.0
+        - 51.9
+        - 52.0
       * - fbarray INL (% FS, nominal)
-        - 0.121 (after the bench fix below)
-        - 0.047
-        - 0.055
-        - 0.037
+        - 0.076
+        - 0.040
+        - 0.059
+        - 0.025
 
-   K at ss and -40 C is as low as at ss_cold (gro_k is pending), and the reference falls below 0.99 of
-   C_ref x VDD at every 1.08 V crossing, not only at ss_cold (reference_charge was then pending). Every other
-   figure holds its row's limit. The oscillator reference and the V-to-I were changed after this run (see
-   "Reference charge at ss_cold" and "Follower headroom"), and the crossings have not been run again on them,
-   so the corners are not closed.
+   K at ss and -40 C is 5.85, as low as at ss_cold, and misses the project row's 6.8 (gro_k is pending). V_X at
+   the same crossing is 0.2248 V, 0.2 mV under the plan's 0.25 V less 25 mV (no row judges V_X; dc_code holds
+   at ss_cold with V_X at 0.225 V). Every other figure holds its row's limit. The first run, on the state of
+   issue 7's first stop, had read K of 5.7 and a reference charge of 0.928 / 0.986 / 0.994 / 0.987 (low at both
+   1.08 V crossings), and its fbarray bench found no operating point at ss, 1.08 V, -40 C until the bench fix
+   below. With K still low at ss and -40 C, the corners are not closed.
 
 fbarray operating point
    At the ss, 1.08 V, -40 C crossing the ``fbarray`` bench found no operating point (gmin and source stepping

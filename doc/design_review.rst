@@ -118,7 +118,9 @@ Second review
        0.55 and 0.65 V.
      - Project row fb_settled on ``conv``: a bit that changes within 0.2 ns before the window opens, or while it
        is open, counts as a failure. One such bit was found at ss_cold and 0.65 V after this round's oscillator
-       change (pending, see the design notes).
+       change: a ring phase moved inside the first flip-flop's setup time. SCLK now comes from CLK through an
+       inverter of its own, and the ``timing`` margin grew from 0.28 to 0.48 ns at ss_cold; the same conv run
+       then found no late bit (see the design notes).
    * - R3
      - A reference that delivers C_ref (VDD - V_GS) a clock cannot hold K within 6.8 to 8.2 over process and
        temperature.

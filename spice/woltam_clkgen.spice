@@ -5,8 +5,10 @@
 xclkin clkb CLK VDD VSS sg13g2_inv_2
 xclkp CLKP clkb VDD VSS sg13g2_inv_4
 
-* sampling clock, just after the oscillator gate closes
-xsbuf SCLK clkb VDD VSS sg13g2_buf_4
+* sampling clock, one inverter from CLK, so that a flip-flop that a late ring phase holds near its threshold has
+* the most time to resolve before the window opens (at ss_cold the gate closes 0.26 ns after CLKP through the
+* and4, and a step the ring takes between the sample and the gate's closing is counted in the next clock)
+xsinv SCLK CLK VDD VSS sg13g2_inv_4
 
 * window line, t_f after each CLK edge
 * each delay cell follows an inverter and its twin follows the next one, so either clock edge passes every

@@ -38,8 +38,8 @@ Rows that are not met stand in `signoff/pending`, which CI prints.
 | V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | tt 27.8 / 24.1, ss_cold 34.5 / 56.6 (pending), ff_hot 19.8 / 12.8 mV | conv, schematic |
 | Supply power at 0.65 V | 0.5 mW at tt | 471 uW (VDD alone, which carries IBIAS) | conv, schematic |
 | Late feedback bits | none | one at ss_cold and 0.65 V (pending), none in the 14 other conv runs | conv, schematic |
-| Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | tt 31, 44, 61, 76, 94; ss_cold 18, 28, 39, 50, 63; ff_hot 4, 28, 46, 63, 80 | testmode, schematic |
-| Test-mode slope ratio to tt | 0.75 to 1.25 | ss_cold 0.71 (112 against 158 counts/V, pending), ff_hot 1.18 (187 counts/V) | testmode, schematic |
+| Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | tt 32, 46, 62, 77, 93; ss_cold 19, 29, 40, 51, 63; ff_hot TMFFC | testmode, schematic |
+| Test-mode slope ratio to tt | 0.75 to 1.25 | ss_cold 0.72 (110 against 153 counts/V, pending), ff_hot TMFFR | testmode, schematic |
 | VTC INL | 0.3 % FS | 0.010 / 0.007 / 0.010 % FS | vtc, schematic (extracted: see the drawn core) |
 | Feedback array INL, worst of 20 samples | 0.3 % FS | 0.261 % FS | fbarray, tt, 20 fixed seeds, schematic |
 | FVF phase margin | 45 deg | 81.1 / 80.6 / 81.3 deg (extracted 80.4 / 81.0 / 79.7) | fvf, schematic |
@@ -48,7 +48,7 @@ Rows that are not met stand in `signoff/pending`, which CI prints.
 | Oscillator K, steps in one P2 window | 6.8 to 8.2 (project row) | 7.45 / 5.75 / 7.55 (pending) | gro, schematic |
 | Most steps in one clock | | 6.7 / 4.9 / 6.9 | gro, schematic |
 | Reference charge against C_ref x VDD | 0.99 to 1.01 (project row) | 0.999 / 0.990 / 1.005 | gro, schematic |
-| Window delay t_f, margin from the last fb bit | 2.0 ns, 0.2 ns (project rows) | 1.39 / 1.94 / 1.11 ns, 0.36 / 0.28 / 0.38 ns | timing, schematic |
+| Window delay t_f, margin from the last fb bit | 2.0 ns, 0.2 ns (project rows) | 1.39 / 1.95 / 1.11 ns, 0.49 / 0.48 / 0.48 ns | timing, schematic |
 | Unit charge change, V_i 0.45 to 0.65 V | 0.1 % (project row) | 3.89 / 2.02 / 5.31 % (pending) | unitcharge, schematic |
 | Input-referred noise of V-to-I, bias and array, 1 MHz | 100 uV rms (project row) | 138.8 / 139.5 / 136.5 uV rms, an estimate from `.noise` (pending) | noise, schematic |
 | Least V_DS - V_dsat of M1, M2, MM, MC | 30 mV (project row) | 61 / 79 / 34 mV | headroom, schematic |
@@ -114,7 +114,7 @@ as a converting one.
 | Bench | Start | Clocks | CPU time a run | Per clock |
 |---|---|---|---|---|
 | conv, one level | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 543 to 563 s at tt with four other runs on the machine; 1,197 to 2,561 s in the clean-clone run with 20 or more | 14 CPU-s at tt on a quiet machine |
-| testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | TMTT | TMPC |
+| testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | 1,865 to 1,991 s at tt with 10 to 16 runs on the machine | 23 CPU-s at tt under that load |
 | whole `signoff run` of every configuration | | | not measured: the clean-clone run was stopped after 91 minutes (see below) | |
 
 Every figure of the rows is taken at reltol 1e-4. reltol 1e-3 took a third of the time but counted 59 codes in
