@@ -210,6 +210,16 @@ V_i at the ends of full scale
    period is longer than the 16 measured clocks, rather than a slow settling after reset; the code error at
    both ends stays within its row at every corner. It has not been mended, and full_scale_settled is pending.
 
+Test-mode slope at ff_hot
+   On this state the testmode bench counts 32, 46, 62, 77 and 93 at tt (153 counts/V), 19, 29, 40, 51 and 63
+   at ss_cold (110 counts/V, ratio 0.72) and 4, 32, 50, 66 and 84 at ff_hot (194 counts/V, ratio 1.27), from
+   0.45 to 0.85 V (``signoff sim``, schematic; tt and ss_cold before the sampling-clock change, tt again after
+   it with the same counts). At ff_hot the count at 0.45 V is about 14 below the line through the other four,
+   which give 172 counts/V (1.13) alone: the count clips near zero at the low end, with a step in only four of
+   64 clocks. Where the detector crosses in those clocks was not looked at. The slope goals need the zero of
+   the count below 0.45 V at ff_hot and K restored at ss_cold (gro_k). Not mended yet; both ratio goals are
+   pending.
+
 Steering switch of I_m
    The 1/0.13 NMOS that carries I_m into V_i held the output cascode's drain 60 to 110 mV below V_i at ss_cold.
    It is now 4 um wide, about 15 mV at ss_cold.

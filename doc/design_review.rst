@@ -174,7 +174,8 @@ Review of the first landing
      - test-mode rows on a stand-in
      - 64 consecutive clocks, no scaling, after a start in which the reference and the unit gate line settle;
        the bench prints the counts of the first and last 16 clocks.
-     - ``testmode`` rows at three corners.
+     - ``testmode`` rows at three corners: monotonic at all three; the slope ratios read 0.72 at ss_cold and
+       1.27 at ff_hot (both goals pending, see the design notes).
    * - L6
      - XSM1 clamped the I_m node at ss_cold, and the regulated cascode's loop had no bench.
      - costs dc_code; stability not shown

@@ -38,8 +38,8 @@ Rows that are not met stand in `signoff/pending`, which CI prints.
 | V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | tt 27.8 / 24.1, ss_cold 34.5 / 56.6 (pending), ff_hot 19.8 / 12.8 mV | conv, schematic |
 | Supply power at 0.65 V | 0.5 mW at tt | 471 uW (VDD alone, which carries IBIAS) | conv, schematic |
 | Late feedback bits | none | one at ss_cold and 0.65 V (pending), none in the 14 other conv runs | conv, schematic |
-| Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | tt 32, 46, 62, 77, 93; ss_cold 19, 29, 40, 51, 63; ff_hot TMFFC | testmode, schematic |
-| Test-mode slope ratio to tt | 0.75 to 1.25 | ss_cold 0.72 (110 against 153 counts/V, pending), ff_hot TMFFR | testmode, schematic |
+| Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | tt 32, 46, 62, 77, 93; ss_cold 19, 29, 40, 51, 63; ff_hot 4, 32, 50, 66, 84 | testmode, schematic |
+| Test-mode slope ratio to tt | 0.75 to 1.25 | ss_cold 0.72 (110 against 153 counts/V, pending), ff_hot 1.27 (194 counts/V, pending) | testmode, schematic |
 | VTC INL | 0.3 % FS | 0.010 / 0.007 / 0.010 % FS | vtc, schematic (extracted: see the drawn core) |
 | Feedback array INL, worst of 20 samples | 0.3 % FS | 0.261 % FS | fbarray, tt, 20 fixed seeds, schematic |
 | FVF phase margin | 45 deg | 81.1 / 80.6 / 81.3 deg (extracted 80.4 / 81.0 / 79.7) | fvf, schematic |
