@@ -76,17 +76,21 @@ proc testmode::main {} {
         puts $deck ".param vin=$level"
         puts $deck ".end"
         close $deck
-        exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status.part; mv status.part status" &
-        lappend runs $level $folder
+        set script "cd '$folder' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status.part; mv status.part status"
+        lappend runs $level $folder [open |[list sh -c $script] r]
     }
-    foreach {level folder} $runs {
-        while {![file exists [file join $folder status]]} {
-            after 1000
+
+    # closing each pipe waits for its run, so that the run's CPU time counts in this process's children
+    foreach {level folder channel} $runs {
+        close $channel
+        if {![file exists [file join $folder status]]} {
+            puts stderr "testmode: vin = $level: the run left no status"
+            exit 1
         }
     }
 
     set counts {}
-    foreach {level folder} $runs {
+    foreach {level folder channel} $runs {
         set status [string trim [read_file [file join $folder status]]]
         set log [read_file [file join $folder run.log]]
         if {[catch {count_of $log $status} count]} {

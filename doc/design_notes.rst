@@ -220,6 +220,17 @@ Test-mode slope at ff_hot
    the count below 0.45 V at ff_hot and K restored at ss_cold (gro_k). Not mended yet; both ratio goals are
    pending.
 
+CPU time of the CI run
+   The clean-clone ``.ci/run`` of this state ended green after 5,544 s of wall time but printed a CPU time of
+   0 s: its exit trap piped ``times`` into awk, and ``times`` in a pipeline reports the fresh subshell's zeros.
+   It now reads user and system time of the shell and its waited-for children from ``/proc``. The testmode
+   driver started its five ngspice runs in the background and only watched for their status files, so no
+   process waited for them and their CPU time would not have counted either; it now opens each run as a pipe
+   and closes it, which waits for it. Both were checked on short stand-in runs (a child that spins for 3 s, a
+   stand-in ngspice that spins for 1 s in each of the five levels: 5.0 s counted) and the driver with a
+   ``signoff sim`` run of the testmode bench at tt (the same counts, 32 to 93, and 1,096 to 1,123 s a level
+   with its five runs alone on the machine); the whole CI run was not repeated on them.
+
 Steering switch of I_m
    The 1/0.13 NMOS that carries I_m into V_i held the output cascode's drain 60 to 110 mV below V_i at ss_cold.
    It is now 4 um wide, about 15 mV at ss_cold.

@@ -21,27 +21,25 @@ VIN --[ vtoi: rppd, FVF ]--I_m--> V_i --[ idc: ramp, detector ]--crossed--> [ gr
 
 ## Results
 
-The table gives the state of each row, one corner a column (tt / ss_cold / ff_hot). Block figures come from
-`signoff sim` runs of the schematic netlists (xschem leaf cells with estimated wire loads, SPICE standard-cell
-blocks with estimated wire loads) made while this state was built, and the conv figures from the clean-clone
-run of `.ci/run` of this change, whose conv runs all finished before the run was stopped (see the cost below).
-`make sim` on a clean clone gave the same tt DC figures. The test-mode figures come from a `signoff sim` run of
-the testmode bench at tt and ss_cold on this state and, at ff_hot, from the previous state. The core is drawn
-and passes DRC and LVS, but the converter is still simulated from the schematics (see the drawn core below).
-Rows that are not met stand in `signoff/pending`, which CI prints.
+The table gives the state of each row, one corner a column (tt / ss_cold / ff_hot). Every figure comes from
+the clean-clone run of `.ci/run` of this change (schematic netlists: xschem leaf cells and SPICE standard-cell
+blocks, each with estimated wire loads), except where a row names a `signoff sim` run made while this state
+was built. `make sim` on a clean clone gave the same tt DC figures. The core is drawn and passes DRC and LVS,
+but the converter is still simulated from the schematics (see the drawn core below). Rows that are not met
+stand in `signoff/pending`, which CI prints.
 
 | Figure | Specification or row | Result | Bench, netlist |
 |---|---|---|---|
-| DC code error at 0.55 / 0.65 / 0.75 V | 5 % FS at tt | 1.18 / 1.67 / 1.45 % FS | conv, schematic |
-| DC code error, untrimmed | 25 % FS | ss_cold 0.19 / 1.14 / 2.69, ff_hot 8.52 / 11.64 / 15.13 % FS | conv, schematic |
-| Code error at 0.45 / 0.85 V from reset | 25 % FS (project row) | tt 1.10 / 1.48, ss_cold 1.79 / 4.06, ff_hot 4.89 / 18.22 % FS | conv, schematic |
-| V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | tt 27.8 / 24.1, ss_cold 34.5 / 56.6 (pending), ff_hot 19.8 / 12.8 mV | conv, schematic |
-| Supply power at 0.65 V | 0.5 mW at tt | 471 uW (VDD alone, which carries IBIAS) | conv, schematic |
-| Late feedback bits | none | one at ss_cold and 0.65 V (pending), none in the 14 other conv runs | conv, schematic |
+| DC code error at 0.55 / 0.65 / 0.75 V | 5 % FS at tt | 1.18 / 1.31 / 1.62 % FS | conv, schematic |
+| DC code error, untrimmed | 25 % FS | ss_cold 0.13 / 1.51 / 2.60, ff_hot 8.56 / 11.61 / 15.18 % FS | conv, schematic |
+| Code error at 0.45 / 0.85 V from reset | 25 % FS (project row) | tt 1.13 / 1.40, ss_cold 1.68 / 4.10, ff_hot 4.69 / 18.08 % FS | conv, schematic |
+| V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | tt 7.5 / 44.8 (pending), ss_cold 34.1 / 37.8, ff_hot 21.8 / 33.3 mV | conv, schematic |
+| Supply power at 0.65 V | 0.5 mW at tt | 472 uW (VDD alone, which carries IBIAS) | conv, schematic |
+| Late feedback bits | none | none in the 15 conv runs | conv, schematic |
 | Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | tt 32, 46, 62, 77, 93; ss_cold 19, 29, 40, 51, 63; ff_hot 4, 32, 50, 66, 84 | testmode, schematic |
 | Test-mode slope ratio to tt | 0.75 to 1.25 | ss_cold 0.72 (110 against 153 counts/V, pending), ff_hot 1.27 (194 counts/V, pending) | testmode, schematic |
 | VTC INL | 0.3 % FS | 0.010 / 0.007 / 0.010 % FS | vtc, schematic (extracted: see the drawn core) |
-| Feedback array INL, worst of 20 samples | 0.3 % FS | 0.261 % FS | fbarray, tt, 20 fixed seeds, schematic |
+| Feedback array INL, worst of 20 samples | 0.3 % FS | 0.195 % FS | fbarray, tt, 20 fixed seeds, schematic |
 | FVF phase margin | 45 deg | 81.1 / 80.6 / 81.3 deg (extracted 80.4 / 81.0 / 79.7) | fvf, schematic |
 | Output cascode phase margin, both ends of the V_i swing | 45 deg | 51.9 / 51.3 / 52.8 deg | cascode, schematic |
 | Oscillator reference at the first measured clock | 1 % | 0.020 / 0.036 / 0.086 % | startup, schematic |
@@ -50,7 +48,7 @@ Rows that are not met stand in `signoff/pending`, which CI prints.
 | Reference charge against C_ref x VDD | 0.99 to 1.01 (project row) | 0.999 / 0.990 / 1.005 | gro, schematic |
 | Window delay t_f, margin from the last fb bit | 2.0 ns, 0.2 ns (project rows) | 1.39 / 1.95 / 1.11 ns, 0.49 / 0.48 / 0.48 ns | timing, schematic |
 | Unit charge change, V_i 0.45 to 0.65 V | 0.1 % (project row) | 3.89 / 2.02 / 5.31 % (pending) | unitcharge, schematic |
-| Input-referred noise of V-to-I, bias and array, 1 MHz | 100 uV rms (project row) | 138.8 / 139.5 / 136.5 uV rms, an estimate from `.noise` (pending) | noise, schematic |
+| Input-referred noise of V-to-I, bias and array, 1 MHz | 100 uV rms (project row) | 138.8 uV rms at tt (139.5 / 136.5 at ss_cold / ff_hot in `signoff sim` runs), an estimate from `.noise` (pending) | noise, schematic |
 | Least V_DS - V_dsat of M1, M2, MM, MC | 30 mV (project row) | 61 / 79 / 34 mV | headroom, schematic |
 | V-to-I charge at 0.65 V, 10 mismatch samples | 4.2 % FS (project row) | -1.47 to +1.55 % FS | offset, tt, schematic |
 | V_X | 0.25 V +-25 mV | 0.254 / 0.225 / 0.269 V (extracted within 0.07 mV) | vtc, schematic |
@@ -111,11 +109,11 @@ integration and reltol 1e-4. Most of a clock's cost comes from the clock tree, t
 flip-flops and the reference pump, which switch at every clock edge, so a clock in reset costs nearly as much
 as a converting one.
 
-| Bench | Start | Clocks | CPU time a run | Per clock |
+| Bench | Start | Clocks | Run time of one run (wall) | CPU a clock |
 |---|---|---|---|---|
-| conv, one level | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 543 to 563 s at tt with four other runs on the machine; 1,197 to 2,561 s in the clean-clone run with 20 or more | 14 CPU-s at tt on a quiet machine |
-| testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | 1,865 to 1,991 s at tt with 10 to 16 runs on the machine | 23 CPU-s at tt under that load |
-| whole `signoff run` of every configuration | | | not measured: the clean-clone run was stopped after 91 minutes (see below) | |
+| conv, one level | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 866 to 1,744 s at tt, 1,955 to 2,415 s at ss_cold in the clean-clone CI run (17 to 20 runs on 8 cores) | 14 CPU-s at tt on a quiet machine (543 to 563 CPU-s a run) |
+| testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | 3,298 to 3,454 s at tt, 4,213 to 4,300 s at ss_cold in the same run; 1,096 to 1,123 s at tt with only its own five runs on the machine (`signoff sim`) | about 13 CPU-s at tt |
+| whole `signoff run` of every configuration | | 15 x 40 + 15 x 84 = 1,860 | 5,544 s for the whole `.ci/run` on a clean clone | about 10 CPU-hours (estimate, see below) |
 
 Every figure of the rows is taken at reltol 1e-4. reltol 1e-3 took a third of the time but counted 59 codes in
 16 clocks against 49 and read q_u as 12.1 mV against 20.1 mV, so it was not adopted. KLU gave the same codes at
@@ -124,14 +122,14 @@ moved its INL by 0.008 % FS (0.935 to 0.927 % FS on the extracted array at tt) a
 times.
 
 The whole run is over the 3 CPU-hours aimed for, mostly through the 15 test-mode runs of 84 clocks and the 15
-conv runs of 40 clocks, about 10 CPU-hours together on a quiet machine. The time also grows with the load: the
-testmode bench starts its five levels at once at each corner, so a whole run puts more than 20 simulations on
-eight cores, and a conv run at tt then took 1,227 CPU-s against 563 s. The clean-clone run of this change
-shared the machine with other work and was stopped after 91 minutes of wall time, before its test-mode runs
-ended, to take those figures in a run of their own before the session ended. By then every conv run had given
-its figures, and the startup, timing, vtc, fvf and cascode benches had run at the three corners. The gro,
-unitcharge, offset, noise and fbarray benches and the analog configurations were run on their own while this
-state was built. The time of each CI run is printed in the closing line of `.ci/run`.
+conv runs of 40 clocks. The clean-clone run of this change took 5,544 s of wall time on eight cores with nothing
+else running for most of it (five test-mode runs of another check shared its first 15 minutes); its cores were
+saturated for most of the run (load 17 to 20), which bounds its CPU time at 12.3 hours, and 1,860 clocks at 14
+to 25 CPU-s give about 10. That run printed a CPU time of 0 s, because `times` ran in a subshell; `.ci/run` now
+reads its children's time from `/proc`, and the testmode driver waits for its five ngspice runs, so that their
+time counts. The time also grows with the load: the testmode bench starts its five levels at once at each
+corner, so a whole run puts about 20 simulations on eight cores. The time of each CI run is printed in the
+closing line of `.ci/run`.
 
 ## Layout of the repository
 
