@@ -218,8 +218,9 @@ Test-mode slope at ff_hot
    which give 172 counts/V (1.13) alone: the count clips near zero at the low end, with a step in only four of
    64 clocks. A ``signoff sim`` run of the test-mode deck at 0.45 V over its first 13 clocks, with V_i, CROSSED
    and EN saved, shows why: V_i starts P2 at 0.708 V at ff_hot against 0.671 V at tt and falls at about
-   9 mV/ns, so at ff_hot the detector crosses 0.2 ns after CLK fall and the oscillator gate never opens, while
-   at tt it crosses 0.4 ns before CLK fall and the ring runs for about 0.5 ns a clock. Even at tt the count at
+   9 mV/ns, so at ff_hot the detector crosses about 0.2 ns after the clock source falls and the oscillator gate
+   stays shut in clocks 4 to 11 of that run, while at tt it crosses 0.2 to 0.4 ns before and the ring runs for
+   about 0.5 ns a clock. Even at tt the count at
    0.45 V is half a step a clock, so the whole test-mode range sits at the low end of the oscillator's seven
    steps. A larger test-mode step (C7) would start V_i lower at every corner and move every count up; it has
    not been tried. The slope goals need the zero of the count below 0.45 V at ff_hot and K restored at ss_cold
