@@ -204,7 +204,7 @@ Late feedback bit at ss_cold
 V_i at the ends of full scale
    The project row full_scale_settled holds V_i's change between the first and last of the 16 measured clocks
    to 40 mV, two unit steps, at 0.45 and 0.85 V. Before the sampling clock moved, conv read 27.8 / 24.1 mV at
-   tt, 34.5 / 56.6 mV at ss_cold and 19.8 / 12.8 mV at ff_hot (0.45 / 0.85 V, clean-clone CI run); after it,
+   tt, 34.5 / 56.6 mV at ss_cold and 19.8 / 12.8 mV at ff_hot (0.45 / 0.85 V, the previous state's clean-clone run); after it,
    ``signoff sim`` runs of the same deck read 7.5 / 44.8, 34.1 / 37.8 and 21.8 / 33.3 mV. A figure that moves
    by 20 mV when the sample comes 0.25 ns earlier follows the loop's idle pattern near codes 0 and 7, whose
    period is longer than the 16 measured clocks, rather than a slow settling after reset; the code error at
@@ -213,16 +213,15 @@ V_i at the ends of full scale
 Test-mode slope at ff_hot
    On this state the testmode bench counts 32, 46, 62, 77 and 93 at tt (153 counts/V), 19, 29, 40, 51 and 63
    at ss_cold (110 counts/V, ratio 0.72) and 4, 32, 50, 66 and 84 at ff_hot (194 counts/V, ratio 1.27), from
-   0.45 to 0.85 V (``signoff sim``, schematic; tt and ss_cold before the sampling-clock change, tt again after
-   it with the same counts). At ff_hot the count at 0.45 V is about 14 below the line through the other four,
+   0.45 to 0.85 V (``signoff sim``, schematic; tt and ss_cold before the sampling-clock change, ff_hot after it;
+   the clean-clone CI run after the change gave the same counts at all three corners). At ff_hot the count at 0.45 V is about 14 below the line through the other four,
    which give 172 counts/V (1.13) alone: the count clips near zero at the low end, with a step in only four of
    64 clocks. A ``signoff sim`` run of the test-mode deck at 0.45 V over its first 13 clocks, with V_i, CROSSED
    and EN saved, shows why: V_i starts P2 at 0.708 V at ff_hot against 0.671 V at tt and falls at about
    9 mV/ns, so at ff_hot the detector crosses about 0.2 ns after the clock source falls and the oscillator gate
    stays shut in clocks 4 to 11 of that run, while at tt it crosses 0.2 to 0.4 ns before and the ring runs for
-   about 0.5 ns a clock. Even at tt the count at
-   0.45 V is half a step a clock, so the whole test-mode range sits at the low end of the oscillator's seven
-   steps. A larger test-mode step (C7) would start V_i lower at every corner and move every count up; it has
+   about 0.5 ns a clock. Even at tt the count at 0.45 V is half a step a clock, so the whole test-mode range
+   sits at the low end of the oscillator's seven steps. A larger test-mode step (C7) would start V_i lower at every corner and move every count up; it has
    not been tried. The slope goals need the zero of the count below 0.45 V at ff_hot and K restored at ss_cold
    (gro_k). Both ratio goals are pending.
 

@@ -120,7 +120,8 @@ Second review
        is open, counts as a failure. One such bit was found at ss_cold and 0.65 V after this round's oscillator
        change: a ring phase moved inside the first flip-flop's setup time. SCLK now comes from CLK through an
        inverter of its own, and the ``timing`` margin grew from 0.28 to 0.48 ns at ss_cold; the same conv run
-       then found no late bit (see the design notes).
+       then found no late bit, nor did any of the 15 conv runs of the clean-clone CI run (see the design
+       notes).
    * - R3
      - A reference that delivers C_ref (VDD - V_GS) a clock cannot hold K within 6.8 to 8.2 over process and
        temperature.

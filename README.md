@@ -40,7 +40,7 @@ stand in `signoff/pending`, which CI prints.
 | Test-mode slope ratio to tt | 0.75 to 1.25 | ss_cold 0.72 (110 against 153 counts/V, pending), ff_hot 1.27 (194 counts/V, pending) | testmode, schematic |
 | VTC INL | 0.3 % FS | 0.010 / 0.007 / 0.010 % FS | vtc, schematic (extracted: see the drawn core) |
 | Feedback array INL, worst of 20 samples | 0.3 % FS | 0.195 % FS | fbarray, tt, 20 fixed seeds, schematic |
-| FVF phase margin | 45 deg | 81.1 / 80.6 / 81.3 deg (extracted 80.4 / 81.0 / 79.7) | fvf, schematic |
+| FVF phase margin | 45 deg | 81.1 / 80.6 / 81.3 deg (extracted, in `signoff sim` runs: 80.4 / 81.0 / 79.7) | fvf, schematic (extracted: see the drawn core) |
 | Output cascode phase margin, both ends of the V_i swing | 45 deg | 51.9 / 51.3 / 52.8 deg | cascode, schematic |
 | Oscillator reference at the first measured clock | 1 % | 0.020 / 0.036 / 0.086 % | startup, schematic |
 | Oscillator K, steps in one P2 window | 6.8 to 8.2 (project row) | 7.45 / 5.75 / 7.55 (pending) | gro, schematic |
@@ -51,7 +51,7 @@ stand in `signoff/pending`, which CI prints.
 | Input-referred noise of V-to-I, bias and array, 1 MHz | 100 uV rms (project row) | 138.8 uV rms at tt (139.5 / 136.5 at ss_cold / ff_hot in `signoff sim` runs), an estimate from `.noise` (pending) | noise, schematic |
 | Least V_DS - V_dsat of M1, M2, MM, MC | 30 mV (project row) | 61 / 79 / 34 mV | headroom, schematic |
 | V-to-I charge at 0.65 V, 10 mismatch samples | 4.2 % FS (project row) | -1.47 to +1.55 % FS | offset, tt, schematic |
-| V_X | 0.25 V +-25 mV | 0.254 / 0.225 / 0.269 V (extracted within 0.07 mV) | vtc, schematic |
+| V_X | 0.25 V +-25 mV | 0.254 / 0.225 / 0.269 V (extracted, in `signoff sim` runs: within 0.07 mV) | vtc, schematic (extracted: see the drawn core) |
 | SNDR, SFDR | 48 dB, 50 dB | not built (pending) | model |
 | Model agreement | 1 % FS | not built (pending) | model and transistors |
 
