@@ -30,7 +30,7 @@ layout: netlists
 plot: layout
 	$(PYTHON_EXE) layout/plot.py
 
-sim: netlists
+sim: netlists layout
 	tclsh scripts/sim.tcl
 
 test: netlists
@@ -41,13 +41,13 @@ signoff: netlists layout
 
 check: test signoff
 
-gro: netlists
+gro: netlists layout
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/woltam.toml gro --corner $$corner > build/gro_$$corner.log || exit 1; \
 		echo "$$corner $$(grep -oE '[ ,](k|steps_max|q_ref_ratio|i_ref_ua|edges_after_reset)=[^,]*' build/gro_$$corner.log | tr -d ',' | tr '\n' ' ')"; \
 	done
 
-noise: netlists
+noise: netlists layout
 	signoff sim signoff/woltam.toml noise --corner tt | grep -oE '(vtoi|array|total)_uvrms=[^,]*'
 
 # once before the corners close, outside CI
@@ -55,7 +55,7 @@ crossings: netlists
 	signoff sim crossings/woltam_crossings.toml gro startup timing vtc fvf cascode fbarray --out build/crossings
 
 # tt, -6 dBFS sine over 256 measured clocks, about an hour of one core
-sine: netlists
+sine: netlists layout
 	tclsh scripts/sine.tcl
 
 clean:

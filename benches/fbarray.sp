@@ -40,7 +40,7 @@ xb5 fb5 c5 vdl 0 sg13g2_buf_1
 xb6 fb6 c6 vdl 0 sg13g2_buf_1
 
 .option method=gear reltol=1e-4
-.save v(low) v(high) i(vvi) i(vdd) v(vdd) v(win) v(clk) v(xdut.selb0) v(xdut.selb1) v(xdut.selb2) v(xdut.selb3) v(xdut.selb4) v(xdut.selb5) v(xdut.selb6) v(xdut.dump)
+.save v(low) v(high) i(vvi) i(vdd) v(vdd) v(win) v(clk) v(xdut.selb0) v(xdut.selb1) v(xdut.selb2) v(xdut.selb3) v(xdut.selb4) v(xdut.selb5) v(xdut.selb6) v(xdut.dump0)
 
 .control
 tran 20p 261n
@@ -88,8 +88,9 @@ let tm = tm - 2 * tc
 let tn = tn - 2 * tc
 meas tran ivi5 avg i(vvi) from=$&tm to=$&tn
 let i_u5_ua = ivi5 / 5 * 1e6
-meas tran vdump_max max v(xdut.dump) from=$&ta to=$&tb
-meas tran vdump_min min v(xdut.dump) from=$&ta to=$&tb
+* level of unit 0's own dump node over the clock of code 7
+meas tran vdump_max max v(xdut.dump0) from=$&ta to=$&tb
+meas tran vdump_min min v(xdut.dump0) from=$&ta to=$&tb
 print q unit
 
 let q0_fc = q[0]

@@ -39,7 +39,7 @@ xb5 fb5 c5 vdl 0 sg13g2_buf_1
 xb6 fb6 c6 vdl 0 sg13g2_buf_1
 
 .option method=gear reltol=1e-4
-.save v(low) v(high) i(vvi) i(vdd) v(vdd) v(win) v(clk) v(xdut.selb0) v(xdut.selb1) v(xdut.selb2) v(xdut.selb3) v(xdut.selb4) v(xdut.selb5) v(xdut.selb6) v(xdut.dump)
+.save v(low) v(high) i(vvi) i(vdd) v(vdd) v(win) v(clk) v(xdut.selb0) v(xdut.selb1) v(xdut.selb2) v(xdut.selb3) v(xdut.selb4) v(xdut.selb5) v(xdut.selb6) v(xdut.dump0)
 
 .control
 tran 5p 86n

@@ -14,7 +14,7 @@ vclkp clkp 0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)
 xbias vdd 0 ibias vfg ib1 iu ir woltam_bias
 xvtoi vdd 0 vin im fvf fvf vfg ib1 cascode cascode woltam_vtoi
 vmeter sink im 0
-xidc vdd 0 vi sink ir clkp 0 0 crossed woltam_idc
+xidc vdd 0 vi sink ir clkp 0 0 crossed 0 woltam_idc
 ccrossed crossed 0 5f
 viu iu 0 {vdd-0.65}
 

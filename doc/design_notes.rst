@@ -594,6 +594,86 @@ Window skew and unit drains of the extracted array
         - 1.36
         - 12.4
 
+Detector reset before the readout
+   The cycling of the extracted loop (previous entry) is mended in the schematic: three NMOS in series (1/0.13
+   each, gates CLKP, WIN and PREB) pull DET low from the rising clock edge until the window closes, so every
+   P2 starts with the detector in its uncrossed state whatever the weak first stage left on DET in P1. The
+   oscillator cannot run before the window closes, so a crossing in that interval was never counted earlier
+   than the window's end anyway. PREB keeps the pull-down off in the preset, whose auto-zero shorts DET to
+   DI. With only woltam_idc extracted (the others schematic, ``signoff sim`` of conv at tt, scratch
+   configuration), 0.65 V read 0.134 % FS with V_i moving 8.8 mV over the measured clocks, and 0.75 V
+   0.086 % FS with 0.6 mV, against 5.97 and 8.01 % FS (cycling) before.
+
+Dump node of the array
+   A shared DUMP node swings with the code (one diode carries every dumped unit), and the 3.7 fF from each
+   drain to DUMP turned that swing into a code-dependent charge (previous entry). The trials below ran the
+   fbarray bench at tt, 20 mismatch samples, on the extracted array with DUMP edited in the netlist
+   (build/x scratch netlists; figures are worst of 20 and least of 20 INL in % FS, and the level of unit 0's
+   dump node with its unit dumping):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - DUMP
+        - INL least / worst
+        - Dump level (V)
+      * - shared diode 4/1 (as drawn then)
+        - 1.20 / 1.50
+        - 0.59
+      * - tied to VSS (the switch MD becomes a follower)
+        - 0.10 / 0.72
+        - 0
+      * - one NMOS diode a unit, 1/1.7, 2/2, 4/4
+        - 0.10 / 0.49, 0.10 / 0.60, 0.11 / 0.61
+        - 0.56, 0.49, 0.44
+      * - one NMOS diode a unit, 2/3.4, 3/5, 1.5/4, 2/4.4, 3/6.6, 4/9
+        - 0.10 / 0.47, 0.09 / 0.50, 0.04 / 0.35, 0.04 / 0.33, 0.06 / 0.36, 0.10 / 0.34
+        - 0.53, 0.52, 0.61, 0.57, 0.55, 0.54
+      * - one NMOS diode a unit, 1/6, 1.5/6, 2/8 (level above V_i)
+        - 1.03 / 1.39, 0.41 / 0.78, 0.58 / 0.88
+        - 0.78, 0.68, 0.66
+      * - one PMOS a unit (gate and drain on VSS), 24/1, 12/1, 16/2
+        - 0.08 / 0.43, 0.07 / 0.27, 0.06 / 0.30
+        - 0.54, 0.58, 0.61
+
+   A dump node of its own makes the charge that its coupling adds the same for every unit. Its level then
+   varies from unit to unit with the dump device's mismatch, and each drain carries about 100 fF, so the
+   dump device must be large and its level near V_i's mid-swing, where a drain barely moves at the window's
+   edges; a level above V_i lets the units' unequal drain wiring show. Wider switches (12 and 16 um in the
+   netlist) brought 2/4.4 to 0.306 and 0.313 worst, with the added switch capacitance not extracted.
+
+   The NMOS diode needs a track in the channel below its row as well as one above, so its drawn dump node
+   took a spine, which landed beside the next unit's drain (2.3 to 2.5 fF) and read 1.05 / 1.36. A PMOS with
+   gate and drain on VSS (12/1, two fingers) sits in the switches' row and reaches its switch on one short
+   track; it was adopted. Its first drawing read 1.25 / 1.58: the logic columns were no longer a whole number
+   of track pitches, so the SEL and SELB spines landed in different places about each unit's drain, and the
+   drain's coupling to SEL against SELB ranged from -2.4 to +2.8 fF. With 18.0 um columns the couplings are
+   alike (SEL minus SELB -1.46 to -1.05 fF from unit 0 to 6), and the extracted array reads, worst of 20
+   samples (``signoff sim`` of fbarray, extracted array):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - INL least / worst (% FS)
+        - Unit sigma (%)
+        - Skew (ps)
+      * - tt
+        - 0.051 / 0.239
+        - 0.10 to 0.30
+        - 9.0 to 20.3
+      * - ss_cold
+        - 0.110 / 0.319
+        - 0.17 to 0.48
+        - 13.4 to 36.2
+      * - ff_hot
+        - 0.394 / 0.678
+        - 0.34 to 0.60
+        - 10.3 to 20.1
+
+   At ff_hot the unit charges rise with the unit's column (sample 1: -0.50, -0.67, -0.12, -0.08, +0.22, +0.46,
+   +0.68 % from unit 0 to 6), a gradient that bows the transfer.
+
 V_X of the extracted bias
    The vtc bench on the extracted bias and V-to-I read V_X of 0.239, 0.208 and 0.257 V against 0.251, 0.222
    and 0.269 V on the schematics. M1 was drawn as two 4 um fingers, while the schematic and the replica M1R

@@ -483,7 +483,11 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
             }
             foreach strap $straps {
                 lassign $strap strap_net sx sy1 sy2
-                if {$strap_net ne $net && abs($sx - $x) < 0.6 && $y1 < $sy2 + 0.5 && $y2 > $sy1 - 0.5} {set free 0; break}
+                # a strap of the spine's own net may share its place but not sit beside it, where the two
+                # would leave a notch under the Metal3 spacing
+                set apart [expr {abs($sx - $x)}]
+                set near [expr {$strap_net ne $net ? $apart < 0.6 : $apart > 0.01 && $apart < 0.46}]
+                if {$near && $y1 < $sy2 + 0.5 && $y2 > $sy1 - 0.5} {set free 0; break}
             }
             if {$free} break
             set x [expr {$x + $track_pitch}]
@@ -712,6 +716,9 @@ set devices {
     MRZP  {p {DI DI RZP VDD} 10 1 2}
     MRZN  {n {DI DI RZN VSS} 2 1 1}
     MRZE  {n {RZN PRE VSS VSS} 2 0.13 1}
+    MRS1  {n {DET CLKP RS1 VSS} 1 0.13 1}
+    MRS2  {n {RS1 WIN RS2 VSS} 1 0.13 1}
+    MRS3  {n {RS2 PREB VSS VSS} 1 0.13 1}
     C1    {mim {VI VSS} 26.4 26.4}
     C2    {mim {VI VSS} 26.4 26.4}
     C3    {mim {VI VSS} 26.4 26.4}
@@ -725,7 +732,7 @@ set devices {
 # the detector has rows of its own, so that DET, whose slew sets how fast the detector recovers near its
 # threshold, stays a few microns long
 set rows {
-    {n VSS {MAZN MDN M2N M3N}}
+    {n VSS {MAZN MDN MRS1 MRS2 MRS3 M2N M3N}}
     {p VDD {MAZP MDP M2P M3P}}
     {n VSS {dummy:MR0 MR1 MR2 MR0 MR3 MR4 dummy:MR0 MSTN MSA MSB MIBN MTN MPN MNA1N MNA2N MTMN SM2 SM1 MZE MZN MRZE MRZN MDCN}}
     {p VDD {MSTP MSP MIBP MTP MPP MNA1P MNA2P MTMP MDUM MZS MZP MRZS MRZP MDCP}}
@@ -734,7 +741,7 @@ set rows {
 
 # DET between nets that hold still in normal operation, at twice the pitch, and DET2 kept from DET and DI
 set order {TESTB TEST DET2 CROSSED VSS VDD PRE PREB DET DI VI IR IM}
-draw_cell woltam_idc $devices $rows {VDD VSS VI IM IR CLKP PRE TEST CROSSED} $order {{1.2 DET}}
+draw_cell woltam_idc $devices $rows {VDD VSS VI IM IR CLKP PRE TEST CROSSED WIN} $order {{1.2 DET}}
 
 # woltam_fbarray
 
@@ -742,12 +749,12 @@ set devices {
     MM       {p {IREF IREF VDD VDD} 200 10 16}
     MDUMMYL  {p {VDD VDD VDD VDD} 50 10 4}
     MDUMMYR  {p {VDD VDD VDD VDD} 50 10 4}
-    MDUMP    {n {DUMP DUMP VSS VSS} 4 1 1}
 }
 for {set unit 0} {$unit < 7} {incr unit} {
     dict set devices MU$unit  [list p [list DRAIN$unit IREF VDD VDD] 50 10 4]
     dict set devices MS$unit  [list p [list VI SELB$unit DRAIN$unit VDD] 6 0.13 1]
-    dict set devices MD$unit  [list p [list DUMP SEL$unit DRAIN$unit VDD] 6 0.13 1]
+    dict set devices MD$unit  [list p [list DUMP$unit SEL$unit DRAIN$unit VDD] 6 0.13 1]
+    dict set devices MDUMP$unit [list p [list VSS VSS DUMP$unit VDD] 12 1 2]
     dict set devices MPA$unit [list p [list SELB$unit WIN VDD VDD] 0.84 0.13 1]
     dict set devices MPB$unit [list p [list SELB$unit FB$unit VDD VDD] 0.84 0.13 1]
     dict set devices MNA$unit [list n [list SELB$unit WIN STACK$unit VSS] 1 0.13 1]
@@ -757,12 +764,14 @@ for {set unit 0} {$unit < 7} {incr unit} {
 }
 
 # each unit's drivers sit in one column of the two logic rows, with a free slot after it for the unit's
-# own SEL and SELB spines, so that both stay a few microns long and alike for every unit
-set logic_n {MDUMP}
+# own SEL and SELB spines, so that both stay a few microns long and alike for every unit; its dump device
+# (3.68 um) follows that slot, so that the dump node is one short track. A column is 18.0 um, a whole
+# number of track pitches, so that every unit's spines land in the same places about its devices.
+set logic_n {gap:1.68}
 set logic_p {gap:1.68}
 for {set unit 0} {$unit < 7} {incr unit} {
-    lappend logic_n MNA$unit MNB$unit MNI$unit gap:5.32 gap:2.45
-    lappend logic_p MPA$unit MPB$unit MPI$unit MS$unit MD$unit gap:2.45
+    lappend logic_n MNA$unit MNB$unit MNI$unit gap:5.32 gap:2.97 gap:3.68
+    lappend logic_p MPA$unit MPB$unit MPI$unit MS$unit MD$unit gap:2.97 MDUMP$unit
 }
 
 # units and master in two rows, one the mirror of the other, so that all share one centroid
@@ -774,19 +783,21 @@ set rows [list \
     [list p VDD [concat MDUMMYL*2 [lreverse $array] MDUMMYR*2]]]
 
 # the drains are wired alike for every unit, each between two VSS shields, so that every unit sees the
-# same load whichever units switch with it. DUMP is kept short and clear of its neighbours, since it swings
-# by an amount that depends on the code while the window is open, and whatever couples it to a drain that
-# sits on V_i then adds a code-dependent charge.
+# same load whichever units switch with it. Each unit dumps into a diode of its own: the level of a dump
+# node then depends on that unit alone, and what couples it to the drains adds the same charge for every
+# unit instead of one that grows with the code.
 set drains {}
 set selects {}
+set dumps {}
 for {set unit 0} {$unit < 7} {incr unit} {
     lappend drains DRAIN$unit
     lappend selects SEL$unit SELB$unit
+    lappend dumps DUMP$unit
 }
 
-# V_i and DUMP nearest the switches, so that their straps beside the drains' straps stay short
-set order [concat VDD $drains IREF VSS $selects VI DUMP]
+# V_i nearest the switches, so that its straps beside the drains' straps stay short
+set order [concat VDD $drains IREF VSS $selects VI]
 draw_cell woltam_fbarray $devices $rows {VDD VSS IREF WIN FB0 FB1 FB2 FB3 FB4 FB5 FB6 VI} $order \
-    [list [list 1.2 $drains VSS] {1.8 DUMP}] [concat $selects DUMP]
+    [list [list 1.2 $drains VSS]] [concat $selects $dumps]
 
 quit -noprompt

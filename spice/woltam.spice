@@ -3,7 +3,7 @@
 
 xbias VDD VSS IBIAS vfg ib1 iu ir woltam_bias
 xvtoi VDD VSS VIN im fvf fvf vfg ib1 cascode cascode woltam_vtoi
-xidc VDD VSS vi im ir clkp pre TEST crossed woltam_idc
+xidc VDD VSS vi im ir clkp pre TEST crossed win woltam_idc
 xfb VDD VSS iu win fb0 fb1 fb2 fb3 fb4 fb5 fb6 vi woltam_fbarray
 xgro VDD VSS en clkp RST_N ph0 ph1 ph2 ph3 ph4 ph5 ph6 woltam_gro
 xclk VDD VSS CLK crossed RST_N TEST clkp sclk win winb en pre woltam_clkgen

@@ -31,18 +31,6 @@ C {sg13g2_pr/cap_cpara.sym} -700 -400 0 0 {name=CIREF model=cparasitic C=10f spi
 C {lab_pin.sym} -700 -430 0 1 {name=lcirefa lab=IREF}
 C {lab_pin.sym} -700 -370 0 1 {name=lcirefb lab=VSS}
 T {bias line along the row} -680 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 -200 0 0 {name=MDUMP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=1.36p as=1.36p pd=8.68u ps=8.68u}
-C {lab_pin.sym} -880 -230 0 1 {name=lmdumpd lab=DUMP}
-C {lab_pin.sym} -920 -200 0 0 {name=lmdumpg lab=DUMP}
-C {lab_pin.sym} -880 -170 0 1 {name=lmdumps lab=VSS}
-C {lab_pin.sym} -880 -200 0 1 {name=lmdumpb lab=VSS}
-T {w=4u l=1u: dump near 0.57 v at 70 ua} -860 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -700 -200 0 0 {name=CDUMP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -700 -230 0 1 {name=lcdumpa lab=DUMP}
-C {lab_pin.sym} -700 -170 0 1 {name=lcdumpb lab=VSS}
-T {dump wire along the row} -680 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -900 0 0 0 {name=CVI model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -900 -30 0 1 {name=lcvia lab=VI}
 C {lab_pin.sym} -900 30 0 1 {name=lcvib lab=VSS}
@@ -96,7 +84,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
 C {lab_pin.sym} 220 -230 0 1 {name=lmd0s lab=DRAIN0}
 C {lab_pin.sym} 180 -200 0 0 {name=lmd0g lab=SEL0}
-C {lab_pin.sym} 220 -170 0 1 {name=lmd0d lab=DUMP}
+C {lab_pin.sym} 220 -170 0 1 {name=lmd0d lab=DUMP0}
 C {lab_pin.sym} 220 -200 0 1 {name=lmd0b lab=VDD}
 T {same as the vi switch} 240 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA0 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -174,7 +162,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
 C {lab_pin.sym} 820 -230 0 1 {name=lmd1s lab=DRAIN1}
 C {lab_pin.sym} 780 -200 0 0 {name=lmd1g lab=SEL1}
-C {lab_pin.sym} 820 -170 0 1 {name=lmd1d lab=DUMP}
+C {lab_pin.sym} 820 -170 0 1 {name=lmd1d lab=DUMP1}
 C {lab_pin.sym} 820 -200 0 1 {name=lmd1b lab=VDD}
 T {same as the vi switch} 840 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPA1 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -252,7 +240,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
 C {lab_pin.sym} 1420 -230 0 1 {name=lmd2s lab=DRAIN2}
 C {lab_pin.sym} 1380 -200 0 0 {name=lmd2g lab=SEL2}
-C {lab_pin.sym} 1420 -170 0 1 {name=lmd2d lab=DUMP}
+C {lab_pin.sym} 1420 -170 0 1 {name=lmd2d lab=DUMP2}
 C {lab_pin.sym} 1420 -200 0 1 {name=lmd2b lab=VDD}
 T {same as the vi switch} 1440 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPA2 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -330,7 +318,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
 C {lab_pin.sym} 2020 -230 0 1 {name=lmd3s lab=DRAIN3}
 C {lab_pin.sym} 1980 -200 0 0 {name=lmd3g lab=SEL3}
-C {lab_pin.sym} 2020 -170 0 1 {name=lmd3d lab=DUMP}
+C {lab_pin.sym} 2020 -170 0 1 {name=lmd3d lab=DUMP3}
 C {lab_pin.sym} 2020 -200 0 1 {name=lmd3b lab=VDD}
 T {same as the vi switch} 2040 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPA3 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -408,7 +396,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
 C {lab_pin.sym} 2620 -230 0 1 {name=lmd4s lab=DRAIN4}
 C {lab_pin.sym} 2580 -200 0 0 {name=lmd4g lab=SEL4}
-C {lab_pin.sym} 2620 -170 0 1 {name=lmd4d lab=DUMP}
+C {lab_pin.sym} 2620 -170 0 1 {name=lmd4d lab=DUMP4}
 C {lab_pin.sym} 2620 -200 0 1 {name=lmd4b lab=VDD}
 T {same as the vi switch} 2640 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPA4 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -486,7 +474,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
 C {lab_pin.sym} 3220 -230 0 1 {name=lmd5s lab=DRAIN5}
 C {lab_pin.sym} 3180 -200 0 0 {name=lmd5g lab=SEL5}
-C {lab_pin.sym} 3220 -170 0 1 {name=lmd5d lab=DUMP}
+C {lab_pin.sym} 3220 -170 0 1 {name=lmd5d lab=DUMP5}
 C {lab_pin.sym} 3220 -200 0 1 {name=lmd5b lab=VDD}
 T {same as the vi switch} 3240 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPA5 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -564,7 +552,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
 C {lab_pin.sym} 3820 -230 0 1 {name=lmd6s lab=DRAIN6}
 C {lab_pin.sym} 3780 -200 0 0 {name=lmd6g lab=SEL6}
-C {lab_pin.sym} 3820 -170 0 1 {name=lmd6d lab=DUMP}
+C {lab_pin.sym} 3820 -170 0 1 {name=lmd6d lab=DUMP6}
 C {lab_pin.sym} 3820 -200 0 1 {name=lmd6b lab=VDD}
 T {same as the vi switch} 3840 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MPA6 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -615,3 +603,57 @@ C {lab_pin.sym} 3980 200 0 0 {name=lmni6g lab=SELB6}
 C {lab_pin.sym} 4020 230 0 1 {name=lmni6s lab=VSS}
 C {lab_pin.sym} 4020 200 0 1 {name=lmni6b lab=VSS}
 T {inverter as sg13g2_inv_1} 4040 240 0 0 0.2 0.2 {}
+T {dump followers} -1200 -1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -1200 0 0 {name=MDUMP0 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.14p as=2.28p pd=12.38u ps=24.76u}
+C {lab_pin.sym} -1180 -1230 0 1 {name=lmdump0d lab=DUMP0}
+C {lab_pin.sym} -1220 -1200 0 0 {name=lmdump0g lab=VSS}
+C {lab_pin.sym} -1180 -1170 0 1 {name=lmdump0s lab=VSS}
+C {lab_pin.sym} -1180 -1200 0 1 {name=lmdump0b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -1200 0 0 {name=MDUMP1 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.14p as=2.28p pd=12.38u ps=24.76u}
+C {lab_pin.sym} -980 -1230 0 1 {name=lmdump1d lab=DUMP1}
+C {lab_pin.sym} -1020 -1200 0 0 {name=lmdump1g lab=VSS}
+C {lab_pin.sym} -980 -1170 0 1 {name=lmdump1s lab=VSS}
+C {lab_pin.sym} -980 -1200 0 1 {name=lmdump1b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -1200 0 0 {name=MDUMP2 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.14p as=2.28p pd=12.38u ps=24.76u}
+C {lab_pin.sym} -780 -1230 0 1 {name=lmdump2d lab=DUMP2}
+C {lab_pin.sym} -820 -1200 0 0 {name=lmdump2g lab=VSS}
+C {lab_pin.sym} -780 -1170 0 1 {name=lmdump2s lab=VSS}
+C {lab_pin.sym} -780 -1200 0 1 {name=lmdump2b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -1200 0 0 {name=MDUMP3 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.14p as=2.28p pd=12.38u ps=24.76u}
+C {lab_pin.sym} -580 -1230 0 1 {name=lmdump3d lab=DUMP3}
+C {lab_pin.sym} -620 -1200 0 0 {name=lmdump3g lab=VSS}
+C {lab_pin.sym} -580 -1170 0 1 {name=lmdump3s lab=VSS}
+C {lab_pin.sym} -580 -1200 0 1 {name=lmdump3b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -1200 0 0 {name=MDUMP4 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.14p as=2.28p pd=12.38u ps=24.76u}
+C {lab_pin.sym} -380 -1230 0 1 {name=lmdump4d lab=DUMP4}
+C {lab_pin.sym} -420 -1200 0 0 {name=lmdump4g lab=VSS}
+C {lab_pin.sym} -380 -1170 0 1 {name=lmdump4s lab=VSS}
+C {lab_pin.sym} -380 -1200 0 1 {name=lmdump4b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -1200 0 0 {name=MDUMP5 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.14p as=2.28p pd=12.38u ps=24.76u}
+C {lab_pin.sym} -180 -1230 0 1 {name=lmdump5d lab=DUMP5}
+C {lab_pin.sym} -220 -1200 0 0 {name=lmdump5g lab=VSS}
+C {lab_pin.sym} -180 -1170 0 1 {name=lmdump5s lab=VSS}
+C {lab_pin.sym} -180 -1200 0 1 {name=lmdump5b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1200 0 0 {name=MDUMP6 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.14p as=2.28p pd=12.38u ps=24.76u}
+C {lab_pin.sym} 20 -1230 0 1 {name=lmdump6d lab=DUMP6}
+C {lab_pin.sym} -20 -1200 0 0 {name=lmdump6g lab=VSS}
+C {lab_pin.sym} 20 -1170 0 1 {name=lmdump6s lab=VSS}
+C {lab_pin.sym} 20 -1200 0 1 {name=lmdump6b lab=VDD}
+T {one diode a unit: a shared dump node swings with the code (0.59 v at code 0 to near 0 at code 7),} -1200 -1140 0 0 0.2 0.2 {}
+T {and its coupling to the drains on v_i turns that into a code-dependent charge.} -1200 -1115 0 0 0.2 0.2 {}
+T {pmos, gate and drain on vss, w=12u l=1u: dump near 0.58 v at 10 ua, close to v_i mid-swing, so the drain} -1200 -1090 0 0 0.2 0.2 {}
+T {moves little at the window edges; 12 um2 for the spread of that level. its dump node needs one track} -1200 -1065 0 0 0.2 0.2 {}

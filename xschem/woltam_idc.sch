@@ -72,6 +72,7 @@ C {ipin.sym} -300 150 0 0 {name=p6 lab=CLKP}
 C {ipin.sym} -300 180 0 0 {name=p7 lab=PRE}
 C {ipin.sym} -300 210 0 0 {name=p8 lab=TEST}
 C {opin.sym} -300 240 0 0 {name=p9 lab=CROSSED}
+C {ipin.sym} -300 270 0 0 {name=p10 lab=WIN}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=26.4e-6 l=26.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VI}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=VSS}
@@ -389,3 +390,27 @@ C {lab_pin.sym} 2620 630 0 1 {name=lrz4c lab=VSS}
 C {lab_pin.sym} 2620 600 0 1 {name=lrz4d lab=VSS}
 T {auto-zero drive: five detector copies, same l, on only in pre} 1980 640 0 0 0.2 0.2 {}
 T {the detector alone settles 70 to 85 mV short of its trip in a 2.5 ns pre} 1980 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=MRS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 2820 570 0 1 {name=lrs0a lab=DET}
+C {lab_pin.sym} 2780 600 0 0 {name=lrs0b lab=CLKP}
+C {lab_pin.sym} 2820 630 0 1 {name=lrs0c lab=RS1}
+C {lab_pin.sym} 2820 600 0 1 {name=lrs0d lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 600 0 0 {name=MRS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 3020 570 0 1 {name=lrs1a lab=RS1}
+C {lab_pin.sym} 2980 600 0 0 {name=lrs1b lab=WIN}
+C {lab_pin.sym} 3020 630 0 1 {name=lrs1c lab=RS2}
+C {lab_pin.sym} 3020 600 0 1 {name=lrs1d lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 600 0 0 {name=MRS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 3220 570 0 1 {name=lrs2a lab=RS2}
+C {lab_pin.sym} 3180 600 0 0 {name=lrs2b lab=PREB}
+C {lab_pin.sym} 3220 630 0 1 {name=lrs2c lab=VSS}
+C {lab_pin.sym} 3220 600 0 1 {name=lrs2d lab=VSS}
+T {det reset from clk rise until the window closes, before the ramp can cross:} 2780 640 0 0 0.2 0.2 {}
+T {the weak first stage slews det down too slowly in p1 with v_i just above v_th} 2780 665 0 0 0.2 0.2 {}
+T {off in the preset, whose auto-zero shorts det to di} 2780 690 0 0 0.2 0.2 {}
