@@ -12,6 +12,10 @@ von on 0 {vdd}
 xfb vdd 0 iu on on on on 0 0 0 0 vi woltam_fbarray
 vvi vi 0 0.55
 
+* a test current into the unit gate line, AC only, finds the three units' transconductance from that line
+* without naming a device inside the array, whose extracted netlist names its devices by number
+iinj 0 iu dc 0 ac 1
+
 * lone rppd of R_in's size, to show that the resistor model makes noise
 xrtest rtest 0 0 rppd w=1e-6 l=128.2e-6 m=1 b=0
 vrtest rtest 0 0
@@ -24,9 +28,9 @@ hres res 0 vrtest 1
 .option method=gear reltol=1e-4
 
 .control
-op
-let gm_unit = @n.xfb.xmu0.nsg13_lv_pmos[gm]
-set gm_unit = "$&gm_unit"
+ac lin 1 1k 1k
+let gm_units = abs(i(vvi) / v(iu))
+set gm_units = "$&gm_units"
 
 * V-to-I, input-referred through its own transconductance
 noise v(sense) vs dec 20 1k 1meg 1
@@ -47,7 +51,7 @@ let units_total = onoise_total
 set units_total = "$&units_total"
 noise v(iu) vs dec 20 1k 1meg 1
 setplot noise6
-let line_total = onoise_total * 3 * $gm_unit
+let line_total = onoise_total * $gm_units
 let own_total = sqrt($units_total^2 - line_total^2)
 let duty_units = 2.9 / 3 * 0.5
 let array_line_uvrms = duty_units * line_total / $gm_in * 1e6

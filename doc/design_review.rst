@@ -219,7 +219,9 @@ Review of the first landing
    * - L13
      - Q_u falls as V_i rises, so the feedback charge carries a signal-dependent error.
      - costs sfdr
-     - Not mended: trial netlists show the dump node's level as the main term, and the drawn array shows that
-       DUMP's code-dependent level also costs INL through its coupling to the drains.
+     - Partly mended: each unit now dumps into a PMOS of its own, so no dump level depends on the code, and
+       the drawn array's INL from DUMP's coupling is gone (0.239 % FS worst of 20 at tt, extracted). Q_u
+       still falls as V_i rises, more on the drawn array, whose drains carry about 100 fF each.
      - ``unitcharge`` prints ``q_u_low_fc``, ``q_u_high_fc`` and the size of the change, row unit_charge_swing
-       (pending, 3.89 % at tt); the model comes next.
+       (pending, 10.9 / 5.0 / 16.4 % extracted, signoff sim runs); ``fbarray`` row array_inl on the extracted
+       array (pending at ss_cold and ff_hot); the model comes next.

@@ -23,8 +23,9 @@ xw7 w7 w6 VDD VSS sg13g2_inv_1
 xw8 w8 w7 VDD VSS sg13g2_dlygate4sd2_1
 xw9 w9 w8 VDD VSS sg13g2_inv_1
 xw10 w10 w9 VDD VSS sg13g2_inv_1
-xwb1 WINB w10 VDD VSS sg13g2_inv_2
-xwb2 WIN WINB VDD VSS sg13g2_inv_4
+* WIN drives the drawn array's 80 fF of wiring and gates: an inv_4 there gave t_f 2.000 ns at ss_cold
+xwb1 WINB w10 VDD VSS sg13g2_inv_4
+xwb2 WIN WINB VDD VSS sg13g2_inv_8
 
 * oscillator gate, closed while the window is open
 xen EN CROSSED CLKP WINB RST_N VDD VSS sg13g2_and4_1
