@@ -674,6 +674,17 @@ Dump node of the array
    At ff_hot the unit charges rise with the unit's column (sample 1: -0.50, -0.67, -0.12, -0.08, +0.22, +0.46,
    +0.68 % from unit 0 to 6), a gradient that bows the transfer.
 
+Unit charge of the drawn array at ff_hot
+   With the drawn core in the converter (``signoff sim`` runs of conv on the extracted core), the mean code
+   at 0.65 V reads 2.96 at tt (2.54 % FS, q_u 19.25 mV a unit step on V_i) and 3.52 at ff_hot (26.0 % FS,
+   q_u 17.80 mV), against 11.61 % FS on the schematic at ff_hot; at 0.85 V ff_hot reads 31.4 % FS. Each drawn
+   drain carries about 100 fF, and the charge it holds when its unit leaves the window, C_d (V_i - V_dump),
+   is lost to the dump node. V_i runs at the detector's trip point, which rises with VDD (the P2 ramp ends
+   near 0.455 V at tt and 0.530 V at ff_hot), while the dump PMOS's level falls at ff_hot (0.58 V at tt,
+   0.54 V at ff_hot), so the loss is near zero at tt and about 10 % of Q_u at ff_hot. A dump level that
+   follows the detector's trip point, or drains with less wiring, would remove it; neither is built, and
+   dc_code and dc_code_full_scale stand in signoff/pending at ff_hot.
+
 V_X of the extracted bias
    The vtc bench on the extracted bias and V-to-I read V_X of 0.239, 0.208 and 0.257 V against 0.251, 0.222
    and 0.269 V on the schematics. M1 was drawn as two 4 um fingers, while the schematic and the replica M1R
