@@ -685,6 +685,18 @@ Unit charge of the drawn array at ff_hot
    follows the detector's trip point, or drains with less wiring, would remove it; neither is built, and
    dc_code and dc_code_full_scale stand in signoff/pending at ff_hot.
 
+Test mode on the drawn detector
+   With the core extracted, the testmode bench counts 3 at every level at ff_hot (``signoff sim`` run), so
+   test mode does not work on the drawn woltam_idc. A 13-clock run of the test-mode deck at tt and 0.65 V
+   (scratch deck, nodes saved) shows why: when the preset opens, DI rises about 60 mV while V_i rises 20 mV,
+   so DI starts P2 some 60 mV above its auto-zeroed trip and the 89 mV fall of V_i in P2 never brings it
+   back; on the schematic DI moves with V_i and the detector crosses 11 ns into P2. The step of C7, which
+   should take V_i down about 40 mV as the preset opens, does not show on V_i in the extracted run. The
+   reset devices of DET first sat in the detector's own rows, which put CLKP, WIN and PREB tracks beside DI
+   (15.3 fF to PREB, 6.5 fF to CLKP); they now sit in the shared row and the track order keeps PREB away
+   from DI (4.4 fF to PREB, 1.8 fF to PRE), which did not restore the count. Not traced further yet; the
+   test-mode rows stand in signoff/pending.
+
 V_X of the extracted bias
    The vtc bench on the extracted bias and V-to-I read V_X of 0.239, 0.208 and 0.257 V against 0.251, 0.222
    and 0.269 V on the schematics. M1 was drawn as two 4 um fingers, while the schematic and the replica M1R

@@ -732,15 +732,15 @@ set devices {
 # the detector has rows of its own, so that DET, whose slew sets how fast the detector recovers near its
 # threshold, stays a few microns long
 set rows {
-    {n VSS {MAZN MDN MRS1 MRS2 MRS3 M2N M3N}}
+    {n VSS {MAZN MDN M2N M3N}}
     {p VDD {MAZP MDP M2P M3P}}
-    {n VSS {dummy:MR0 MR1 MR2 MR0 MR3 MR4 dummy:MR0 MSTN MSA MSB MIBN MTN MPN MNA1N MNA2N MTMN SM2 SM1 MZE MZN MRZE MRZN MDCN}}
+    {n VSS {dummy:MR0 MR1 MR2 MR0 MR3 MR4 dummy:MR0 MSTN MSA MSB MRS1 MRS2 MRS3 MIBN MTN MPN MNA1N MNA2N MTMN SM2 SM1 MZE MZN MRZE MRZN MDCN}}
     {p VDD {MSTP MSP MIBP MTP MPP MNA1P MNA2P MTMP MDUM MZS MZP MRZS MRZP MDCP}}
     {c {} {C5 C7 C8 C6 C1 C2 C3 C4}}
 }
 
 # DET between nets that hold still in normal operation, at twice the pitch, and DET2 kept from DET and DI
-set order {TESTB TEST DET2 CROSSED VSS VDD PRE PREB DET DI VI IR IM}
+set order {TESTB TEST DET2 CROSSED PRE PREB VDD DET VSS DI VI IR IM}
 draw_cell woltam_idc $devices $rows {VDD VSS VI IM IR CLKP PRE TEST CROSSED WIN} $order {{1.2 DET}}
 
 # woltam_fbarray
