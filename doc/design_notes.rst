@@ -209,6 +209,10 @@ V_i at the ends of full scale
    by 20 mV when the sample comes 0.25 ns earlier follows the loop's idle pattern near codes 0 and 7, whose
    period is longer than the 16 measured clocks, rather than a slow settling after reset; the code error at
    both ends stays within its row at every corner. It has not been mended, and full_scale_settled is pending.
+   With the drawn core in the converter, ``signoff sim`` runs read 21.5 / 0.07, 5.0 / 37.7 and 1.2 / 6.6 mV, and
+   the clean-clone CI run of commit 8da6206, after small changes to the detector's drawing and the WIN driver,
+   16.7 / 0.4, 3.9 / 72.9 and 3.2 / 8.9 mV; the row was taken off the pending list after the first set and
+   failed CI at ss_cold and 0.85 V, so it is back on the list.
 
 Test-mode slope at ff_hot
    On this state the testmode bench counts 32, 46, 62, 77 and 93 at tt (153 counts/V), 19, 29, 40, 51 and 63
@@ -672,7 +676,11 @@ Dump node of the array
         - 10.3 to 20.1
 
    At ff_hot the unit charges rise with the unit's column (sample 1: -0.50, -0.67, -0.12, -0.08, +0.22, +0.46,
-   +0.68 % from unit 0 to 6), a gradient that bows the transfer.
+   +0.68 % from unit 0 to 6), a gradient that bows the transfer; a trial netlist of the earlier drawing shows it
+   as well (0.24 to 0.57 % FS at ff_hot), and it has not been traced. The row array_inl is judged at tt
+   alone, where the clean-clone CI run of commit 8da6206 reads 0.067 to 0.221 % FS over the 20 samples
+   (extracted array, with the WIN driver of the next entry); the ss_cold and ff_hot figures above come from
+   ``signoff sim`` runs with the corner forced, before that driver changed.
 
 Unit charge of the drawn array at ff_hot
    With the drawn core in the converter (``signoff sim`` runs of conv on the extracted core), the mean code
@@ -696,6 +704,12 @@ Test mode on the drawn detector
    (15.3 fF to PREB, 6.5 fF to CLKP); they now sit in the shared row and the track order keeps PREB away
    from DI (4.4 fF to PREB, 1.8 fF to PRE), which did not restore the count. Not traced further yet; the
    test-mode rows stand in signoff/pending.
+
+Window delay on the drawn array
+   The drawn array puts about 80 fF of wiring and gates on WIN (20 fF estimated), and the timing bench then
+   read t_f = 2.000 ns at ss_cold against the 2.0 ns of window_delay. WIN is now driven by an inv_8 through an
+   inv_4 (inv_4 and inv_2 before): 1.413 / 1.973 / 1.125 ns with a margin from the last feedback bit of
+   0.480 / 0.476 / 0.468 ns (clean-clone CI run of commit 8da6206, extracted core).
 
 V_X of the extracted bias
    The vtc bench on the extracted bias and V-to-I read V_X of 0.239, 0.208 and 0.257 V against 0.251, 0.222
