@@ -783,7 +783,7 @@ set rows [list \
     [list p VDD [concat MDUMMYL*2 [lreverse $array] MDUMMYR*2]]]
 
 # the drains are wired alike for every unit, each between two VSS shields, so that every unit sees the
-# same load whichever units switch with it. Each unit dumps into a diode of its own: the level of a dump
+# same load whichever units switch with it. Each unit dumps into a PMOS of its own: the level of a dump
 # node then depends on that unit alone, and what couples it to the drains adds the same charge for every
 # unit instead of one that grows with the code.
 set drains {}

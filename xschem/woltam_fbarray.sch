@@ -653,7 +653,7 @@ C {lab_pin.sym} 20 -1230 0 1 {name=lmdump6d lab=DUMP6}
 C {lab_pin.sym} -20 -1200 0 0 {name=lmdump6g lab=VSS}
 C {lab_pin.sym} 20 -1170 0 1 {name=lmdump6s lab=VSS}
 C {lab_pin.sym} 20 -1200 0 1 {name=lmdump6b lab=VDD}
-T {one diode a unit: a shared dump node swings with the code (0.59 v at code 0 to near 0 at code 7),} -1200 -1140 0 0 0.2 0.2 {}
+T {one dump device a unit: a shared dump node swings with the code (0.59 v at code 0 to near 0 at code 7),} -1200 -1140 0 0 0.2 0.2 {}
 T {and its coupling to the drains on v_i turns that into a code-dependent charge.} -1200 -1115 0 0 0.2 0.2 {}
 T {pmos, gate and drain on vss, w=12u l=1u: dump near 0.58 v at 10 ua, close to v_i mid-swing, so the drain} -1200 -1090 0 0 0.2 0.2 {}
 T {moves little at the window edges; 12 um2 for the spread of that level. its dump node needs one track} -1200 -1065 0 0 0.2 0.2 {}
