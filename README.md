@@ -114,8 +114,8 @@ as a converting one.
 
 | Bench | Start | Clocks | Run time of one run (wall) | CPU a clock |
 |---|---|---|---|---|
-| conv, one level | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 866 to 1,744 s at tt, 1,955 to 2,415 s at ss_cold in the clean-clone CI run of commit 80c469f, schematic core (17 to 20 runs on 8 cores) | 14 CPU-s at tt on a quiet machine (543 to 563 CPU-s a run) |
-| testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | 3,298 to 3,454 s at tt, 4,213 to 4,300 s at ss_cold in the same run; 1,096 to 1,123 s at tt with only its own five runs on the machine (`signoff sim`) | about 13 CPU-s at tt |
+| conv, one level | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 866 to 1,744 s at tt, 1,955 to 2,415 s at ss_cold in the clean-clone CI run of commit 80c469f, schematic core (17 to 20 runs on 8 cores) | 14 CPU-s at tt on a quiet machine (543 to 563 CPU-s a run), schematic core; not measured again on the extracted core |
+| testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | 3,298 to 3,454 s at tt, 4,213 to 4,300 s at ss_cold in the same run; 1,096 to 1,123 s at tt with only its own five runs on the machine (`signoff sim`) | about 13 CPU-s at tt, schematic core; not measured again on the extracted core |
 | whole `.ci/run` | | 15 x 40 + 15 x 84 = 1,860 | 6,079 s on a clean clone, commit 8da6206 (it stopped after the converter's configuration, so the five cell configurations did not run in it) | 45,355 CPU-s (12.6 hours), as `.ci/run` printed it |
 
 Every figure of the rows is taken at reltol 1e-4. reltol 1e-3 took a third of the time but counted 59 codes in
