@@ -702,8 +702,31 @@ Test mode on the drawn detector
    should take V_i down about 40 mV as the preset opens, does not show on V_i in the extracted run. The
    reset devices of DET first sat in the detector's own rows, which put CLKP, WIN and PREB tracks beside DI
    (15.3 fF to PREB, 6.5 fF to CLKP); they now sit in the shared row and the track order keeps PREB away
-   from DI (4.4 fF to PREB, 1.8 fF to PRE), which did not restore the count. Not traced further yet; the
-   test-mode rows stand in signoff/pending.
+   from DI (4.4 fF to PREB, 1.8 fF to PRE), which did not restore the count.
+
+   A trace of the same deck (reset released at 500 ns, DI, STEP, DET and PREB saved) then showed that STEP
+   reached only 0.18 V during the 2 ns preset pulse, against 1.04 V on the schematic, so C7's step never
+   happened, and DET reached 0.30 V in P2 against 0.93 V. PREB was driven by a 1/0.5 um inverter, sized for
+   the schematic's gates alone; it carries about 30 um of gate (MZS, MRZS, MSTP, MSTN, MAZP) and in the
+   drawing about 18 fF to VDD, 15 fF to VSS and 15 fF to PRE, so it could not fall within the pulse. The
+   inverter is now 4/2 um. A 20-clock trace of the test-mode deck at tt and 0.65 V (scratch deck on the
+   extracted core) then shows STEP swinging from 0 to 1.16 V, V_i stepping down 30 mV as the preset opens
+   and DI leaving the auto-zero within 3 mV of its trip point (0.582 V in the pulse, 0.585 V after it).
+
+   Test mode still does not count: the signoff run of this state counts 4 at every level at tt and ss_cold,
+   all in the first 16 clocks, and 4, 4, 4, 5 and 35 at ff_hot. In the trace, the four forced units lift V_i
+   by 34 mV in P1 and DI, coupled through C8, by 22 mV, so DI starts P2 23 mV above its trip; in P2 V_i falls
+   89 mV and DI 55 mV (C8 against about 130 fF of gates and wiring on DI), which takes DI 32 mV below the trip
+   about 6 ns into P2. DET then rises from 0.01 to only 0.53 V by the end of P2, short of the threshold of the
+   inverter it drives. The drawing puts about 15 fF of wiring on DET (2 fF estimated in the schematic), 3.8 fF
+   of it to DI, which the detector's gain multiplies. Two trials on copies of the extracted netlist (12 clocks
+   after reset, tt, 0.65 V) tell them apart: without the 3.8 fF from DET to DI, DET reaches 0.54 V at the end
+   of P2; without the rest of DET's wiring, it reaches 0.65 V and CROSSED rises 0.5 to 1.5 ns after P2 has
+   ended, too late to gate the oscillator. DET's wiring is most of the slowing, but even without it the
+   detector only crosses at the end of P2, because DI starts P2 above its trip and crosses it late. The next
+   trials are a larger C7 step, so that DI starts P2 nearer its trip (the step also moves the low end of the
+   count at ff_hot, see "Test-mode slope at ff_hot"), and a stronger detector with DET's tracks shortened.
+   The test-mode rows stand in signoff/pending.
 
 Window delay on the drawn array
    The drawn array puts about 80 fF of wiring and gates on WIN (20 fF estimated), and the timing bench then

@@ -175,8 +175,10 @@ Review of the first landing
      - test-mode rows on a stand-in
      - 64 consecutive clocks, no scaling, after a start in which the reference and the unit gate line settle;
        the bench prints the counts of the first and last 16 clocks.
-     - ``testmode`` rows at three corners: monotonic at all three; the slope ratios read 0.72 at ss_cold and
-       1.27 at ff_hot (both goals pending, see the design notes).
+     - ``testmode`` rows at three corners: on the schematic monotonic at all three, with slope ratios of 0.72 at
+       ss_cold and 1.27 at ff_hot (both goals pending); on the extracted core test mode does not count yet
+       (4 at every level at tt and ss_cold in the signoff run of this state), so testmode_monotonic is pending
+       too (see "Test mode on the drawn detector" in the design notes).
    * - L6
      - XSM1 clamped the I_m node at ss_cold, and the regulated cascode's loop had no bench.
      - costs dc_code; stability not shown

@@ -701,8 +701,8 @@ set devices {
     MAZP  {p {DET PREB DI VDD} 0.5 0.13 1}
     MTP   {p {TESTB TEST VDD VDD} 1 0.13 1}
     MTN   {n {TESTB TEST VSS VSS} 0.5 0.13 1}
-    MPP   {p {PREB PRE VDD VDD} 1 0.13 1}
-    MPN   {n {PREB PRE VSS VSS} 0.5 0.13 1}
+    MPP   {p {PREB PRE VDD VDD} 4 0.13 1}
+    MPN   {n {PREB PRE VSS VSS} 2 0.13 1}
     MNA1P {p {TM2N TEST VDD VDD} 1 0.13 1}
     MNA2P {p {TM2N CLKP VDD VDD} 1 0.13 1}
     MNA1N {n {TM2N TEST NA1 VSS} 1 0.13 1}

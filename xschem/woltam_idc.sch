@@ -258,21 +258,22 @@ C {lab_pin.sym} 220 870 0 1 {name=l101 lab=TESTB}
 C {lab_pin.sym} 180 900 0 0 {name=l102 lab=TEST}
 C {lab_pin.sym} 220 930 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 220 900 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MPP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {lab_pin.sym} 420 870 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 380 900 0 0 {name=l106 lab=PRE}
 C {lab_pin.sym} 420 930 0 1 {name=l107 lab=PREB}
 C {lab_pin.sym} 420 900 0 1 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+ad=0.68p as=0.68p pd=4.68u ps=4.68u}
 C {lab_pin.sym} 620 870 0 1 {name=l109 lab=PREB}
 C {lab_pin.sym} 580 900 0 0 {name=l110 lab=PRE}
 C {lab_pin.sym} 620 930 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 620 900 0 1 {name=l112 lab=VSS}
 T {tm2 = test and p2} 1580 940 0 0 0.2 0.2 {}
+T {preb: 4/2 um for about 30 um of gate and 50 fF of drawn wiring, so that it settles within the preset pulse} 380 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MNA1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.34p as=0.34p pd=2.68u ps=2.68u}

@@ -22,25 +22,24 @@ VIN --[ vtoi: rppd, FVF ]--I_m--> V_i --[ idc: ramp, detector ]--crossed--> [ gr
 ## Results
 
 The table gives the state of each row, one corner a column (tt / ss_cold / ff_hot). Every figure comes from
-the clean-clone run of `.ci/run` of commit 8da6206, in which the four drawn cells (woltam_bias, woltam_vtoi,
-woltam_idc, woltam_fbarray) are simulated extracted (C only) in every bench and the other blocks from their
-schematics with estimated wire loads, except where a row names a `signoff sim` run made while this state was
-built. That run ended in SIGNOFF FAIL on two rows of the pending list alone (full_scale_settled was met in
-earlier runs and had been taken off the list; array_inl, judged at tt, was met and still listed); the list was
-mended after it, and the run was not repeated. `make sim` on a clean clone gave the same tt DC figures. Rows
-that are not met stand in `signoff/pending`, which CI prints.
+the `signoff run signoff/woltam.toml` of this state in the work tree (the run that set `signoff/pending`, before
+the clean-clone CI run of the same state), in which the four drawn cells (woltam_bias, woltam_vtoi, woltam_idc,
+woltam_fbarray) are simulated extracted (C only) in every bench and the other blocks from their schematics
+with estimated wire loads, except where a row names a `signoff sim` run made while this state was built. That
+run ended in SIGNOFF OPEN: every row that failed stands on the pending list. Rows that are not met stand in
+`signoff/pending`, which CI prints.
 
 | Figure | Specification or row | Result | Bench, netlist |
 |---|---|---|---|
-| DC code error at 0.55 / 0.65 / 0.75 V | 5 % FS at tt | 3.03 / 2.69 / 2.39 % FS | conv, extracted core |
-| DC code error, untrimmed | 25 % FS | ss_cold 0.76 / 1.17 / 3.59, ff_hot 20.8 / 25.7 / 28.8 % FS (pending) | conv, extracted core |
-| Code error at 0.45 / 0.85 V from reset | 25 % FS | tt 2.34 / 1.10, ss_cold 2.65 / 6.44, ff_hot 14.6 / 30.9 % FS (pending) | conv, extracted core |
-| V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | tt 16.7 / 0.4, ss_cold 3.9 / 72.9 (pending), ff_hot 3.2 / 8.9 mV | conv, extracted core |
-| Supply power at 0.65 V | 0.5 mW at tt | 494 uW (VDD alone, which carries IBIAS) | conv, extracted core |
+| DC code error at 0.55 / 0.65 / 0.75 V | 5 % FS at tt | 2.74 / 2.82 / 2.15 % FS | conv, extracted core |
+| DC code error, untrimmed | 25 % FS | ss_cold 0.80 / 1.22 / 3.64, ff_hot 20.6 / 25.9 / 29.1 % FS (pending) | conv, extracted core |
+| Code error at 0.45 / 0.85 V from reset | 25 % FS | tt 2.56 / 0.94, ss_cold 2.65 / 6.36, ff_hot 14.6 / 31.0 % FS (pending) | conv, extracted core |
+| V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | tt 3.4 / 0.8, ss_cold 4.0 / 55.6 (pending), ff_hot 14.1 / 9.5 mV | conv, extracted core |
+| Supply power at 0.65 V | 0.5 mW at tt | 491 uW (VDD alone, which carries IBIAS) | conv, extracted core |
 | Late feedback bits | none | none in the 15 conv runs | conv, extracted core |
-| Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | no rise at any corner: test mode does not count on the drawn detector (pending; a signoff sim run at ff_hot counted 3 at every level) | testmode, extracted core |
+| Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | no rise at tt or ss_cold (4 at every level, all in the first 16 clocks), 4 / 4 / 4 / 5 / 35 at ff_hot: test mode does not count on the drawn detector (pending) | testmode, extracted core |
 | Test-mode slope ratio to tt | 0.75 to 1.25 | no slope at tt (pending) | testmode, extracted core |
-| VTC INL | 0.3 % FS | 0.0098 / 0.0066 / 0.0088 % FS | vtc, extracted core |
+| VTC INL | 0.3 % FS | 0.0101 / 0.0066 / 0.0088 % FS | vtc, extracted core |
 | Feedback array INL, worst of 20 samples | 0.3 % FS | 0.221 % FS (ss_cold 0.319, ff_hot 0.678 in `signoff sim` runs with the corner forced, before the WIN driver changed) | fbarray, tt, 20 fixed seeds, extracted array |
 | FVF phase margin | 45 deg | 80.4 / 81.0 / 79.7 deg | fvf, extracted core |
 | Output cascode phase margin, both ends of the V_i swing | 45 deg | 59.4 / 59.3 / 59.8 deg | cascode, extracted core |
@@ -80,8 +79,8 @@ the rising clock edge until the window closes, which stopped the extracted loop'
 unit dumps into a PMOS of its own, so that no dump level follows the code; the array's logic columns are a
 whole number of track pitches wide, so every unit's SEL and SELB spines sit alike about its drain. Three
 things still fail on the drawn core (see the design notes and `signoff/pending`): test mode does not count,
-since DI jumps above V_i when the test-mode preset opens; the drains' 100 fF lowers the unit charge at ff_hot,
-where dc_code reads up to 28.8 % FS; and the unit charge moves 5 to 16 % with V_i. A planted fault in the
+since the detector's first node DET, with its drawn wiring, rises too slowly in P2 when DI is coupled to V_i
+through C8; the drains' 100 fF lowers the unit charge at ff_hot, where dc_code reads up to 29.1 % FS; and the unit charge moves 5 to 16 % with V_i. A planted fault in the
 layout script (`tests/faults/layout_column_pitch.patch`, columns off the track pitch) must make array_inl
 fail on the extracted array.
 
@@ -114,9 +113,9 @@ as a converting one.
 
 | Bench | Start | Clocks | Run time of one run (wall) | CPU a clock |
 |---|---|---|---|---|
-| conv, one level | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 866 to 1,744 s at tt, 1,955 to 2,415 s at ss_cold in the clean-clone CI run of commit 80c469f, schematic core (17 to 20 runs on 8 cores) | 14 CPU-s at tt on a quiet machine (543 to 563 CPU-s a run), schematic core; not measured again on the extracted core |
-| testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | 3,298 to 3,454 s at tt, 4,213 to 4,300 s at ss_cold in the same run; 1,096 to 1,123 s at tt with only its own five runs on the machine (`signoff sim`) | about 13 CPU-s at tt, schematic core; not measured again on the extracted core |
-| whole `.ci/run` | | 15 x 40 + 15 x 84 = 1,860 | 6,079 s on a clean clone, commit 8da6206 (it stopped after the converter's configuration, so the five cell configurations did not run in it) | 45,355 CPU-s (12.6 hours), as `.ci/run` printed it |
+| conv, one level | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 809 to 2,246 s at tt, 2,149 to 3,061 s at ss_cold, 915 to 2,324 s at ff_hot (ngspice's analysis time) in the work-tree `signoff run` of this state, extracted core (up to 35 runs on 8 cores) | 14 CPU-s at tt on a quiet machine (543 to 563 CPU-s a run), schematic core; not measured again on the extracted core |
+| testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | 4,053 to 4,164 s at tt, 5,230 to 5,290 s at ss_cold, 3,949 to 4,063 s at ff_hot in the same run; 1,096 to 1,123 s at tt with only its own five runs on the machine (`signoff sim`, schematic core) | about 13 CPU-s at tt, schematic core; not measured again on the extracted core |
+| whole `.ci/run` | | 15 x 40 + 15 x 84 = 1,860 | 6,717 s for `signoff run signoff/woltam.toml` alone in the work tree (the five cell configurations take 41 s more); 6,079 s for the clean-clone `.ci/run` of commit 8da6206, which stopped after the converter's configuration | 51,853 CPU-s (14.4 hours) for that `signoff run`, from `/usr/bin/time`; 45,355 CPU-s (12.6 hours) for the run of commit 8da6206, as `.ci/run` printed it |
 
 Every figure of the rows is taken at reltol 1e-4. reltol 1e-3 took a third of the time but counted 59 codes in
 16 clocks against 49 and read q_u as 12.1 mV against 20.1 mV, so it was not adopted. KLU gave the same codes at
@@ -125,8 +124,9 @@ moved its INL by 0.008 % FS (0.935 to 0.927 % FS on the extracted array at tt) a
 times.
 
 The whole run is over the 3 CPU-hours aimed for, mostly through the 15 test-mode runs of 84 clocks and the 15
-conv runs of 40 clocks. The clean-clone run of commit 8da6206, the first with the extracted core in every
-bench, took 6,079 s of wall time and 45,355 CPU-s (12.6 hours, read from `/proc` by `.ci/run`) on eight
+conv runs of 40 clocks. The work-tree `signoff run` of the converter's configuration on this state took 6,717 s
+of wall time and 51,853 CPU-s on eight cores, with a single-thread trace of the test-mode deck sharing its last
+20 minutes. The clean-clone run of commit 8da6206, the first with the extracted core in every bench, took 6,079 s of wall time and 45,355 CPU-s (12.6 hours, read from `/proc` by `.ci/run`) on eight
 cores, with a `make sim` of another clone sharing its last 25 minutes; it ended after the converter's
 configuration, whose verdict was SIGNOFF FAIL, so the cell configurations did not run in it. `make sim` on a
 clean clone took 1,092 s. The time grows with the load: the testmode bench starts its five levels at once at
