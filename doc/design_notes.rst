@@ -723,10 +723,12 @@ Test mode on the drawn detector
    after reset, tt, 0.65 V) tell them apart: without the 3.8 fF from DET to DI, DET reaches 0.54 V at the end
    of P2; without the rest of DET's wiring, it reaches 0.65 V and CROSSED rises 0.5 to 1.5 ns after P2 has
    ended, too late to gate the oscillator. DET's wiring is most of the slowing, but even without it the
-   detector only crosses at the end of P2, because DI starts P2 above its trip and crosses it late. The next
-   trials are a larger C7 step, so that DI starts P2 nearer its trip (the step also moves the low end of the
-   count at ff_hot, see "Test-mode slope at ff_hot"), and a stronger detector with DET's tracks shortened.
-   The test-mode rows stand in signoff/pending.
+   detector only crosses at the end of P2, because DI starts P2 above its trip and crosses it late. A third
+   trial on a copy of the extracted netlist, C7 at 15 x 15 um in place of 12 x 12 um, moved little: STEP
+   then swings only to 1.03 V through its 2/1 um driver, DI starts P2 at 0.601 V against 0.605 V, and DET
+   still ends P2 at 0.57 V with no crossing. The next trials are a stronger detector with DET's tracks
+   shortened, and an auto-zero placed after P1, so that the four forced units no longer lift DI above its
+   trip before P2. The test-mode rows stand in signoff/pending.
 
 Window delay on the drawn array
    The drawn array puts about 80 fF of wiring and gates on WIN (20 fF estimated), and the timing bench then

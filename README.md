@@ -115,7 +115,7 @@ as a converting one.
 |---|---|---|---|---|
 | conv, one level | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 809 to 2,246 s at tt, 2,149 to 3,061 s at ss_cold, 915 to 2,324 s at ff_hot (ngspice's analysis time) in the work-tree `signoff run` of this state, extracted core (up to 35 runs on 8 cores) | 14 CPU-s at tt on a quiet machine (543 to 563 CPU-s a run), schematic core; not measured again on the extracted core |
 | testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | 4,053 to 4,164 s at tt, 5,230 to 5,290 s at ss_cold, 3,949 to 4,063 s at ff_hot in the same run; 1,096 to 1,123 s at tt with only its own five runs on the machine (`signoff sim`, schematic core) | about 13 CPU-s at tt, schematic core; not measured again on the extracted core |
-| whole `.ci/run` | | 15 x 40 + 15 x 84 = 1,860 | 6,717 s for `signoff run signoff/woltam.toml` alone in the work tree (the five cell configurations take 41 s more); 6,079 s for the clean-clone `.ci/run` of commit 8da6206, which stopped after the converter's configuration | 51,853 CPU-s (14.4 hours) for that `signoff run`, from `/usr/bin/time`; 45,355 CPU-s (12.6 hours) for the run of commit 8da6206, as `.ci/run` printed it |
+| whole `.ci/run` | | 15 x 40 + 15 x 84 = 1,860 | 6,206 s for the clean-clone `.ci/run` of commit 14500a4 (SIGNOFF OPEN for the converter, SIGNOFF PASS for the five cell configurations, exit 0); 6,717 s for `signoff run signoff/woltam.toml` alone in the work tree before it | 47,409 CPU-s (13.2 hours) for that `.ci/run`, as it printed it; 51,853 CPU-s (14.4 hours) for the work-tree `signoff run`, from `/usr/bin/time` |
 
 Every figure of the rows is taken at reltol 1e-4. reltol 1e-3 took a third of the time but counted 59 codes in
 16 clocks against 49 and read q_u as 12.1 mV against 20.1 mV, so it was not adopted. KLU gave the same codes at
@@ -128,8 +128,10 @@ conv runs of 40 clocks. The work-tree `signoff run` of the converter's configura
 of wall time and 51,853 CPU-s on eight cores, with a single-thread trace of the test-mode deck sharing its last
 20 minutes. The clean-clone run of commit 8da6206, the first with the extracted core in every bench, took 6,079 s of wall time and 45,355 CPU-s (12.6 hours, read from `/proc` by `.ci/run`) on eight
 cores, with a `make sim` of another clone sharing its last 25 minutes; it ended after the converter's
-configuration, whose verdict was SIGNOFF FAIL, so the cell configurations did not run in it. `make sim` on a
-clean clone took 1,092 s. The time grows with the load: the testmode bench starts its five levels at once at
+configuration, whose verdict was SIGNOFF FAIL, so the cell configurations did not run in it. The clean-clone
+`.ci/run` of commit 14500a4 took 6,206 s and 47,409 CPU-s and ended green. `make sim` on a clean clone of the
+same commit took 664 s on an otherwise idle machine (1,092 s for commit 8da6206) and printed the tt DC figures
+of the table. The time grows with the load: the testmode bench starts its five levels at once at
 each corner, so a whole run puts about 20 simulations on eight cores. The time of each CI run is printed in
 the closing line of `.ci/run`.
 
