@@ -130,7 +130,7 @@ of wall time and 51,853 CPU-s on eight cores, with a single-thread trace of the 
 cores, with a `make sim` of another clone sharing its last 25 minutes; it ended after the converter's
 configuration, whose verdict was SIGNOFF FAIL, so the cell configurations did not run in it. The clean-clone
 `.ci/run` of commit 14500a4 took 6,206 s and 47,409 CPU-s and ended green. `make sim` on a clean clone of the
-same commit took 664 s on an otherwise idle machine (1,092 s for commit 8da6206) and printed the tt DC figures
+same commit took 664 s with one single-thread trial run beside it (1,092 s for commit 8da6206) and printed the tt DC figures
 of the table. The time grows with the load: the testmode bench starts its five levels at once at
 each corner, so a whole run puts about 20 simulations on eight cores. The time of each CI run is printed in
 the closing line of `.ci/run`.
