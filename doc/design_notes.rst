@@ -726,9 +726,12 @@ Test mode on the drawn detector
    detector only crosses at the end of P2, because DI starts P2 above its trip and crosses it late. A third
    trial on a copy of the extracted netlist, C7 at 15 x 15 um in place of 12 x 12 um, moved little: STEP
    then swings only to 1.03 V through its 2/1 um driver, DI starts P2 at 0.601 V against 0.605 V, and DET
-   still ends P2 at 0.57 V with no crossing. The next trials are a stronger detector with DET's tracks
-   shortened, and an auto-zero placed after P1, so that the four forced units no longer lift DI above its
-   trip before P2. The test-mode rows stand in signoff/pending.
+   still ends P2 at 0.57 V with no crossing. A detector four times as wide (8/1 and 1.6/1 um, the trip ratio
+   kept) loads DI more, so DI falls only 39 mV in P2, and DET ends P2 at 0.61 V; with DET's wiring also
+   removed, CROSSED rises at the very end of P2 and the oscillator gate stays shut. Neither the step nor the
+   detector's strength restores the count. What is left is the DI waveform itself: the next trial is an
+   auto-zero placed after P1, so that the four forced units no longer lift DI above its trip before P2, with
+   DET's tracks shortened. The test-mode rows stand in signoff/pending.
 
 Window delay on the drawn array
    The drawn array puts about 80 fF of wiring and gates on WIN (20 fF estimated), and the timing bench then
