@@ -716,9 +716,9 @@ Test mode on the drawn detector
    Test mode still does not count: the signoff run of this state counts 4 at every level at tt and ss_cold,
    all in the first 16 clocks, and 4, 4, 4, 5 and 35 at ff_hot. In the trace, the four forced units lift V_i
    by 34 mV in P1 and DI, coupled through C8, by 22 mV, so DI starts P2 23 mV above its trip; in P2 V_i falls
-   89 mV and DI 55 mV (C8 against about 130 fF of gates and wiring on DI), which takes DI 32 mV below the trip
-   about 6 ns into P2. DET then rises from 0.01 to only 0.53 V by the end of P2, short of the threshold of the
-   inverter it drives. The drawing puts about 15 fF of wiring on DET (2 fF estimated in the schematic), 3.8 fF
+   89 mV and DI 55 mV (C8 against the gates and wiring on DI, estimated at about 130 fF), so DI crosses its
+   trip about 6 ns into P2 and ends P2 32 mV below it. DET rises from 0.01 to only 0.53 V by the end of P2,
+   short of the threshold of the inverter it drives. The drawing puts about 15 fF of wiring on DET (2 fF estimated in the schematic), 3.8 fF
    of it to DI, which the detector's gain multiplies. Two trials on copies of the extracted netlist (12 clocks
    after reset, tt, 0.65 V) tell them apart: without the 3.8 fF from DET to DI, DET reaches 0.54 V at the end
    of P2; without the rest of DET's wiring, it reaches 0.65 V and CROSSED rises 0.5 to 1.5 ns after P2 has

@@ -80,9 +80,10 @@ unit dumps into a PMOS of its own, so that no dump level follows the code; the a
 whole number of track pitches wide, so every unit's SEL and SELB spines sit alike about its drain. Three
 things still fail on the drawn core (see the design notes and `signoff/pending`): test mode does not count,
 since the detector's first node DET, with its drawn wiring, rises too slowly in P2 when DI is coupled to V_i
-through C8; the drains' 100 fF lowers the unit charge at ff_hot, where dc_code reads up to 29.1 % FS; and the unit charge moves 5 to 16 % with V_i. A planted fault in the
-layout script (`tests/faults/layout_column_pitch.patch`, columns off the track pitch) must make array_inl
-fail on the extracted array.
+through C8; the drains' 100 fF lowers the unit charge at ff_hot, where dc_code reads up to 29.1 % FS; and the
+unit charge moves 5 to 16 % with V_i. A planted fault in the layout script
+(`tests/faults/layout_column_pitch.patch`, columns off the track pitch) must make array_inl fail on the
+extracted array.
 
 ![drawn core](doc/woltam_core.png)
 
@@ -124,16 +125,17 @@ moved its INL by 0.008 % FS (0.935 to 0.927 % FS on the extracted array at tt) a
 times.
 
 The whole run is over the 3 CPU-hours aimed for, mostly through the 15 test-mode runs of 84 clocks and the 15
-conv runs of 40 clocks. The work-tree `signoff run` of the converter's configuration on this state took 6,717 s
-of wall time and 51,853 CPU-s on eight cores, with a single-thread trace of the test-mode deck sharing its last
-20 minutes. The clean-clone run of commit 8da6206, the first with the extracted core in every bench, took 6,079 s of wall time and 45,355 CPU-s (12.6 hours, read from `/proc` by `.ci/run`) on eight
-cores, with a `make sim` of another clone sharing its last 25 minutes; it ended after the converter's
-configuration, whose verdict was SIGNOFF FAIL, so the cell configurations did not run in it. The clean-clone
-`.ci/run` of commit 14500a4 took 6,206 s and 47,409 CPU-s and ended green. `make sim` on a clean clone of the
-same commit took 664 s with one single-thread trial run beside it (1,092 s for commit 8da6206) and printed the tt DC figures
-of the table. The time grows with the load: the testmode bench starts its five levels at once at
-each corner, so a whole run puts about 20 simulations on eight cores. The time of each CI run is printed in
-the closing line of `.ci/run`.
+conv runs of 40 clocks. The work-tree `signoff run` of the converter's configuration on this state took
+6,717 s of wall time and 51,853 CPU-s on eight cores, with a single-thread trace of the test-mode deck sharing its
+last 20 minutes. The clean-clone run of commit 8da6206, the first with the extracted core in every bench, took
+6,079 s of wall time and 45,355 CPU-s (12.6 hours, read from `/proc` by `.ci/run`) on eight cores, with a
+`make sim` of another clone sharing its last 25 minutes; it ended after the converter's configuration, whose
+verdict was SIGNOFF FAIL, so the cell configurations did not run in it. The clean-clone `.ci/run` of commit
+14500a4 took 6,206 s and 47,409 CPU-s and ended green. `make sim` on a clean clone of the same commit took
+664 s with one single-thread trial run beside it (1,092 s for commit 8da6206) and printed the tt DC figures of the
+table. The time grows with the load: the testmode bench starts its five levels at once at each corner, so a
+whole run puts about 20 simulations on eight cores. The time of each CI run is printed in the closing line of
+`.ci/run`.
 
 ## Layout of the repository
 
