@@ -1,4 +1,6 @@
+# the layout script and the plot need a python with KLayout's module
 PYTHON_EXE ?= python3
+export PYTHON_EXE
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
 ANALOG := woltam_bias woltam_vtoi woltam_idc woltam_fbarray woltam_gro
@@ -24,7 +26,12 @@ $(NETLIST)/%.spice: xschem/%.sch
 layout: netlists
 	@mkdir -p build/layout/schematic
 	@for cell in $(CORE); do sed '/ cparasitic /d' $(NETLIST)/$$cell.spice > build/layout/schematic/$$cell.spice; done
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/woltam_core.tcl < /dev/null > build/layout/magic.log
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { echo "layout: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE" >&2; exit 1; }
+	@rm -f $(CORE:%=build/layout/%.gds)
+	@# magic stops a script at its first error and then reads the commands on stdin
+	echo 'exit 1' | magic -dnull -noconsole -rcfile $(MAGICRC) layout/woltam_core.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -n 3 build/layout/magic.log >&2; echo "layout: magic failed, see build/layout/magic.log" >&2; exit 1; }
+	@for cell in $(CORE); do test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds" >&2; exit 1; }; done
 
 # doc/woltam_core.png, committed
 plot: layout
