@@ -43,8 +43,12 @@ sim: netlists layout
 test: netlists
 	tclsh tests/all.tcl
 
+# the test-mode bench's five levels run on its own core and on spare cores that the three corners share
+# (benches/testmode.tcl); 12 starts every level at once
+TESTMODE_SPARE ?= 12
+
 signoff: netlists layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do WOLTAM_SPARE_CORES=$(TESTMODE_SPARE) signoff run $$config || exit 1; done
 
 check: test signoff
 

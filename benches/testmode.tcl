@@ -1,4 +1,4 @@
-# five input levels as parallel ngspice runs, one folder and one thread each
+# five input levels as ngspice runs, one folder and one thread each
 
 namespace eval testmode {
     variable levels {0.45 0.55 0.65 0.75 0.85}
@@ -51,6 +51,21 @@ proc testmode::figures {levels counts} {
     return [list $monotonic $slope]
 }
 
+proc testmode::folder_of {work level} {
+    return [file join $work [format level_%03d [expr {round($level * 1000)}]]]
+}
+
+# a spare core, claimed by creating its token file, or "" when every one is taken
+proc testmode::take_spare {pool count} {
+    for {set index 0} {$index < $count} {incr index} {
+        set token [file join $pool spare_$index]
+        if {![catch {close [open $token {WRONLY CREAT EXCL}]}]} {
+            return $token
+        }
+    }
+    return ""
+}
+
 proc testmode::main {} {
     global env
     variable levels
@@ -61,10 +76,22 @@ proc testmode::main {} {
     set lines [split [string trimright [read_file [file join $root benches testmode.sp]]] \n]
     set body [join [lrange $lines 1 end] \n]
 
-    # the five levels run at once
-    set runs {}
+    # signoff gives this command one core, which always serves one level; WOLTAM_SPARE_CORES more are
+    # shared with the other corners' test-mode runs, so that no more simulations go at once than cores
+    set spare 0
+    if {[info exists env(WOLTAM_SPARE_CORES)]} {
+        set spare $env(WOLTAM_SPARE_CORES)
+        if {![string is integer -strict $spare] || $spare < 0} {
+            puts stderr "testmode: WOLTAM_SPARE_CORES is '$spare', not a count"
+            exit 1
+        }
+    }
+    set pool [file join [file dirname $work] spare_cores]
+    file mkdir $pool
+
+    set waiting {}
     foreach level $levels {
-        set folder [file join $work [format level_%03d [expr {round($level * 1000)}]]]
+        set folder [folder_of $work $level]
         file delete -force $folder
         file mkdir $folder
         set deck [open [file join $folder deck.sp] w]
@@ -76,21 +103,39 @@ proc testmode::main {} {
         puts $deck ".param vin=$level"
         puts $deck ".end"
         close $deck
-        set script "cd '$folder' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status.part; mv status.part status"
-        lappend runs $level $folder [open |[list sh -c $script] r]
+        lappend waiting $level $folder
     }
 
     # closing each pipe waits for its run, so that the run's CPU time counts in this process's children
-    foreach {level folder channel} $runs {
-        close $channel
-        if {![file exists [file join $folder status]]} {
-            puts stderr "testmode: vin = $level: the run left no status"
-            exit 1
+    set running {}
+    while {[llength $waiting] > 0 || [llength $running] > 0} {
+        set still {}
+        foreach {level folder channel token} $running {
+            if {[file exists [file join $folder status]]} {
+                close $channel
+                if {$token ne ""} {file delete $token}
+            } else {
+                lappend still $level $folder $channel $token
+            }
         }
+        set running $still
+
+        while {[llength $waiting] > 0} {
+            if {"" ni [lmap {level folder channel token} $running {set token}]} {
+                set token ""
+            } elseif {[set token [take_spare $pool $spare]] eq ""} {
+                break
+            }
+            set waiting [lassign $waiting level folder]
+            set script "cd '$folder' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status.part; mv status.part status"
+            lappend running $level $folder [open |[list sh -c $script] r] $token
+        }
+        if {[llength $running] > 0} {after 2000}
     }
 
     set counts {}
-    foreach {level folder channel} $runs {
+    foreach level $levels {
+        set folder [folder_of $work $level]
         set status [string trim [read_file [file join $folder status]]]
         set log [read_file [file join $folder run.log]]
         if {[catch {count_of $log $status} count]} {

@@ -46,3 +46,60 @@ test testmode-7 {a failed simulation fails} -body {
 test testmode-8 {a clean run gives its count} -body {
     testmode::count_of "Circuit: * testmode\ncount = 96\n" 0
 } -result 96
+
+# two corners' drivers side by side, each on its own core plus one spare core between them, with a
+# stand-in ngspice that notes how many runs are going when it starts
+proc testmode_stand_in {root} {
+    file mkdir [file join $root bin]
+    set script [file join $root bin ngspice]
+    set handle [open $script w]
+    puts $handle {#!/bin/sh
+ledger="$TESTMODE_LEDGER"
+echo start >> "$ledger/events"
+echo "$(grep -c start "$ledger/events") $(grep -c end "$ledger/events")" >> "$ledger/overlap"
+sleep 1
+echo end >> "$ledger/events"
+echo "count_first16 = 5"
+echo "count_last16 = 6"
+echo "count = 20"
+}
+    close $handle
+    file attributes $script -permissions 0755
+    return [file join $root bin]
+}
+
+test testmode-9 {no more runs at once than each driver's core and the spare cores} -setup {
+    set root [file join [temporaryDirectory] testmode_cores]
+    file delete -force $root
+    file mkdir [file join $root ledger] [file join $root runs tt] [file join $root runs ss]
+    set bin [testmode_stand_in $root]
+    close [open [file join $root header.spice] w]
+    close [open [file join $root cells.spice] w]
+} -body {
+    set saved [array get ::env]
+    set ::env(PATH) "$bin:$::env(PATH)"
+    set ::env(TESTMODE_LEDGER) [file join $root ledger]
+    set ::env(WOLTAM_SPARE_CORES) 1
+    set ::env(SIGNOFF_HEADER) [file join $root header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $root cells.spice]
+    set drivers {}
+    foreach corner {tt ss} {
+        set ::env(SIGNOFF_DIR) [file join $root runs $corner]
+        lappend drivers [open |[list tclsh [file join $::project benches testmode.tcl] 2>@1] r]
+    }
+    array unset ::env
+    array set ::env $saved
+    set output ""
+    foreach channel $drivers {
+        append output [read $channel]
+        close $channel
+    }
+    set most 0
+    foreach line [split [string trim [testmode::read_file [file join $root ledger overlap]]] \n] {
+        lassign $line started ended
+        set most [expr {max($most, $started - $ended)}]
+    }
+    list $most [regexp -all {monotonic = 0} $output] [llength [glob -nocomplain -directory [file join $root runs spare_cores] *]]
+} -cleanup {
+    file delete -force $root
+} -result {3 2 0}
