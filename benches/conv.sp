@@ -32,7 +32,7 @@ ccode6 code6 0 5f
 
 .save v(level) v(supply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) i(vdd)
 .save v(xdut.vi) v(xdut.win) v(xdut.fb0) v(xdut.fb1) v(xdut.fb2) v(xdut.fb3) v(xdut.fb4) v(xdut.fb5) v(xdut.fb6)
-.tran 0.2n 1425n
+.tran 0.2n 1415n
 
 .control
 run

@@ -26,7 +26,7 @@ ccode5 code5 0 5f
 ccode6 code6 0 5f
 
 .save v(supply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xdut.vi)
-.tran 0.2n 2525n
+.tran 0.2n 2510n
 
 .control
 run
