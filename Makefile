@@ -47,8 +47,12 @@ test: netlists
 # (benches/testmode.tcl); 12 starts every level at once
 TESTMODE_SPARE ?= 12
 
+# twelve jobs dispatch the test-mode runs, the longest chain, together with the first conv runs instead of
+# after them; with eight they waited about 18 minutes for a free job
+SIGNOFF_JOBS ?= 12
+
 signoff: netlists layout
-	@for config in $(CONFIGS); do WOLTAM_SPARE_CORES=$(TESTMODE_SPARE) signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do WOLTAM_SPARE_CORES=$(TESTMODE_SPARE) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 check: test signoff
 
