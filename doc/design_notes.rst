@@ -409,6 +409,13 @@ Dynamic linearity
    cause of the flat floor is not found, and it bears on the sndr row, which the model of the next issue
    judges.
 
+   ``make sine`` now simulates the drawn core extracted, as CI does. Its run on this state (5,642 CPU-s, 116
+   minutes of wall time on a machine shared with other runs) reads a carrier of 0.596 codes, h2 at -41.9 dBc
+   and h3 at -45.4 dBc, with an in-band floor of -54.7 dBc a bin. The flat floor of the schematic record is
+   gone, and both harmonics now stand above the floor. h2 at -41.9 dBc is 8 dB short of the specification's
+   50 dB SFDR. The cause is not traced yet; the unit charge of the drawn array, which falls as V_i rises
+   (unit_charge_swing), is the first candidate, and the model is to separate it from the VTC's share.
+
 Crossings
    ``make crossings`` ran every block bench once at the four crossings (``crossings/``, schematic). The table
    gives the figures of its second run, on the state with the reference, V-to-I and sampling-clock changes of
@@ -760,3 +767,85 @@ Largest step of the fbarray bench
    The array bench ran with a 5 ps largest step. At 20 ps its figures moved by 0.008 % FS in INL (0.935 to
    0.927 % FS, extracted array at tt), 0.03 fC in Q_u and 0.7 ps in skew, and it runs about four times faster,
    so 20 ps is used.
+
+Cost on the drawn core
+----------------------
+
+The runs below were made outside CI on copies of the conv and testmode decks, with ``stop`` and ``rusage``
+added at the end of the stopped clock, at the end of reset and at the first counted clock. Eight simulations
+shared the machine's eight cores (one thread each), so each figure is the cost of a clock on a loaded
+machine without more runs than cores.
+
+Where a clock's time goes
+   conv at 0.65 V on the extracted core took 845, 1,297 and 828 CPU-s at tt, ss_cold and ff_hot
+   (``/usr/bin/time``). ngspice's own ``rusage`` time, which is wall time and ran 6 to 11 % above the CPU
+   time, splits each run: the 400 ns with the clock stopped took 39, 68 and 37 s (about 2,050 time points),
+   the 20 clocks in reset 451, 601 and 336 s, the four discarded clocks 105, 150 and 101 s and the 16
+   measured clocks 350, 555 and 369 s. Scaled to CPU, a clock costs about 19 to 21 CPU-s at tt, 28 to 32 at
+   ss_cold and 16 to 22 at ff_hot, in reset as much as converting, so the start took about half of each run.
+   A measured clock takes 680 to 720 time points and 2,580 to 2,710 Newton iterations at the three corners,
+   so ss_cold costs more per iteration, not more iterations. The clock generator alone, driven by the same
+   clock with CROSSED low, takes 524 time points a clock, so the window line and clock tree set three
+   quarters of the converter's steps. The standard cells hold 802 of the converter's 1,234 MOS devices
+   (sampler 518, thermo 210, clkgen 74); the extracted core has 303 against 160 in the schematics, since
+   every finger and dummy is a device of its own. The test-mode deck on the schematic core took 1,375 to
+   1,414 CPU-s a level at tt, about 15 CPU-s a counted clock with 678 time points and 2,500 iterations.
+
+Test mode at reltol 1e-3
+   In test mode V_i is preset every clock, so an integration error cannot build up from clock to clock as it
+   did in conv. The test-mode deck on the schematic core at tt with reltol 1e-3 and the clock started at
+   700 ns (8 clocks in reset) took 0.48 of the CPU time (289 time points and 1,170 iterations a clock), but
+   counted 94, 110, 127, 140 and 159 against 87, 104, 122, 137 and 154 at reltol 1e-4 with the full start,
+   5 to 7 counts high, and the 0.75 V run stopped at 2.26 us with "timestep too small" at IBIAS. It was not
+   adopted, and the counts at the other corners were not run with it. IBIAS, the bench's ideal 10 uA source
+   into the bias cell's cascoded diode, is also where trapezoidal integration and trtol = 20 stopped earlier.
+
+Short conv start
+   The mean code is set by charge balance, so the clock was started 4 clocks before reset ends (at 800 ns)
+   at every level but 0.65 V, which keeps the full start for the power row. At tt the extracted core then read
+   code errors of 2.26, 2.62 and 1.50 % FS at 0.45, 0.55 and 0.75 V against 2.56, 2.74 and 2.15 with the full
+   start, and V_i changed 17.1, 40.1 and 46.0 mV over the 16 measured clocks (3.4 mV at 0.45 V with the full
+   start). The oscillator reference is then still 17 % low at reset and settles through the measured clocks,
+   and since the oscillator's gain sets V_i's level in the loop, V_i drifts and the charge correction grows.
+   The shift of 0.65 % FS at 0.75 V is over a tenth of dc_code_typical's 5 % FS and the 13.7 mV at 0.45 V over
+   a tenth of full_scale_settled's 40 mV, so the full start was kept. The runs at ss_cold and ff_hot were
+   stopped once the tt figures had ruled it out. A run took 570 CPU-s at tt against 845 with the full start,
+   with ten to twelve runs on the eight cores.
+
+Schematic test-mode counts
+   The baseline runs of the tolerance trial give the test-mode counts of this state on the schematic core
+   (test-mode deck, reltol 1e-4, full start): 87, 104, 122, 137 and 154 at tt (167 counts/V) and 44, 56, 66,
+   80 and 91 at ss_cold (118 counts/V, ratio 0.71, following K at ss_cold). Both rise strictly. ff_hot was not
+   run.
+
+Test-mode levels and the machine's cores
+   The testmode command starts five ngspice runs inside one signoff job, so with signoff's eight jobs up to
+   twenty runs shared eight cores, and a clock cost about 25 CPU-s against 19 to 21 with eight runs. The driver
+   now runs one level on its own core and more only on spare cores, tokens in a folder shared by the three
+   corners' drivers (``WOLTAM_SPARE_CORES``). Holding the whole run to eight simulations means signoff's
+   ``-j`` plus the spares at eight. A list schedule of the run, with the measured run times (conv 843 to 1,374
+   CPU-s, a test-mode level about 1,750 to 2,750 CPU-s from conv's cost a clock, the block benches from
+   ``signoff sim`` runs), gives 134 minutes at five jobs and three spares, the best such split, and 114
+   minutes with every level at once, which the CI run of 14500a4 (103 minutes) puts about 10 % high. The test
+   levels start late in the run, after the rows listed before them, and five levels at ss_cold of about 45
+   minutes each then make the longest chain. CI therefore still starts every level at once
+   (``TESTMODE_SPARE`` of 12 in the Makefile), and the rule of no more runs than cores is not met.
+
+V_i at ss_cold and 0.85 V
+   A run of the conv deck at ss_cold and 0.85 V with V_i printed at the end of every P2 (extracted core,
+   outside CI, the deck of the CI run with ``stop`` and ``print`` added) read the same figures as the signoff
+   run (55.6 mV, 6.36 % FS). V_i falls in a staircase from 323.8 to 268.3 mV over the 16 measured clocks:
+   each clock with code 4 raises it by 0.4 to 1.8 mV and each of the four clocks with code 3 lowers it by
+   about 17 mV, where about one code 3 in 25 clocks would hold it level. So at this end of full scale V_i is
+   still walking down from where reset left it, about 3.5 mV a clock, and the earlier reading of the figure as
+   an idle pattern does not hold here. A longer start, or a reset level nearer the settled V_i, has not been
+   tried; full_scale_settled stays pending.
+
+Time limits in the shared run
+   The clean-clone CI run of commit 2c33e2a took 7,410 s and 54,499 CPU-s and failed: the gro bench at tt
+   ran past its default 30 minutes, since it shared the cores with the fifteen test-mode levels (about 14
+   minutes alone). The test-mode levels at ss_cold ran 95 minutes against a 100-minute limit, and they were
+   dispatched 18 minutes into the run, when the first conv runs had freed a job. gro now has 90 minutes,
+   testmode 150, and signoff runs twelve jobs so that the test-mode levels start with the first conv runs.
+   The sine record and two trial runs shared the machine for the first 40 minutes of that run.
+

@@ -227,3 +227,133 @@ Review of the first landing
      - ``unitcharge`` prints ``q_u_low_fc``, ``q_u_high_fc`` and the size of the change, row unit_charge_swing
        (pending, 10.9 / 5.0 / 16.4 % extracted, signoff sim runs); ``fbarray`` row array_inl on the extracted
        array (pending at ss_cold and ff_hot); the model comes next.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read netlist by netlist, run through the CI check on a clean clone and driven by records
+that the project does not run. Its findings were each seen in a run or in the files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Each drawn unit drain carries 95 to 100 fF, whose charge C_d (V_i - V_dump) leaves with the unit when
+       the window closes. Q_u moves 10.9 / 5.0 / 16.4 % between V_i of 0.45 and 0.65 V, and dc_code reads
+       20.6 to 29.1 % FS at ff_hot.
+     - blocks dc_code at ff_hot, unit_charge_swing, and through the model sfdr and sndr
+     - Not repaired yet. Three attempts are recorded in the design notes (a unit cascode and a dump node held
+       at V_i in trial netlists, a follower that holds DUMP near V_i). The repair (a cascode at each switch
+       pair, a dump level that follows V_i, a redrawn array) follows the model, the test logic and the
+       datasheet.
+     - ``unitcharge`` and ``conv`` at three corners on the extracted array (unit_charge_swing, dc_code and
+       dc_code_full_scale pending, figures from the clean-clone CI run in the README).
+   * - X2
+     - With the core extracted, test mode counts 4 at every level at tt and ss_cold. The detector's first
+       stage slews DET with under 1 uA near its trip, DET carries 15 fF of wiring and DI follows V_i late.
+     - blocks testmode_monotonic and the slope goals
+     - Not repaired yet. Three attempts are recorded in the design notes (PREB's driver sized for its load,
+       C7 larger, a detector four times as wide, DET's wiring removed in copies of the extracted netlist).
+       The next trial is an auto-zero placed after P1 with DET's tracks shortened, after the model, the test
+       logic and the datasheet.
+     - ``testmode`` at three corners on the extracted core (rows pending); the trace of DI and DET at tt in the
+       design notes. On the schematic core the same deck counts 87 to 154 at tt (design notes, cost on the
+       drawn core).
+   * - X3
+     - CI took 6,800 s of its 7,200 s, 47,409 CPU-s for the clean-clone run of 14500a4, with up to twenty
+       ngspice runs on eight cores.
+     - blocks every landing that adds a bench
+     - Measured: a clock costs 19 to 21 CPU-s at tt with eight runs on eight cores (about 25 in CI), and the start
+       takes about half of each conv run. Three levers were tried and none met its acceptance: a shorter conv
+       start left V_i drifting 17 to 46 mV over the measured clocks and moved the code error by 0.65 % FS at
+       tt and 0.75 V; reltol 1e-3 in test mode counted 5 to 7 high and stopped one run; holding the runs to
+       the core count puts the test-mode levels on the schedule's critical path, past CI's limit. The whole
+       run stays over 3 CPU-h (see the README).
+     - CPU-s a clock and a run of every whole-converter bench in the README; ``.ci/run`` prints its CPU and
+       wall time.
+   * - X4
+     - The project had no circuit fault.
+     - the fault list incomplete
+     - ``tests/faults/gro_master_cap_width.patch`` enters the oscillator reference master's second holding
+       capacitor 100 um wide in place of 10 um. The reference then settles late and startup reads 1.56 /
+       1.26 / 2.26 % against 1 % (0.020 / 0.036 / 0.086 % clean, ``signoff sim`` at each corner). The fault
+       that moves a figure of the model and the logic fault stand in signoff/pending.
+     - ``[[fault]]`` on reference_startup.
+   * - X5
+     - With PYTHON_EXE unset, Magic stopped in the layout script and ``make layout`` still exited 0.
+     - a failed step passed as done
+     - The target checks that PYTHON_EXE has KLayout's module, deletes the old GDS, feeds Magic ``exit 1`` on
+       its standard input (which Magic reads only after a script error) and checks that every GDS was
+       written. The Makefile exports PYTHON_EXE with python3 as its default.
+     - ``make layout`` with PYTHON_EXE unset (passes, python3 has the module here), with a python that lacks
+       it (stops and names it), with Magic off the PATH and with an error planted in a copy of the layout
+       script (fails, no GDS).
+   * - X6
+     - ``make sine`` simulated the schematic array while every CI bench simulated the drawn one.
+     - the dynamic record missed the drawn core
+     - long/woltam_long.toml gives the four drawn cells their layout keys, as the converter's configuration
+       does. The model that traces the record's floor comes next.
+     - ``make sine`` on the extracted core (design notes, dynamic linearity).
+   * - X7
+     - Supply power read 491 uW against 500 uW with no breakdown by block.
+     - power row at risk
+     - The supply current of each block at tt is in the README, from a run of the conv deck with a 0 V source
+       in each block's supply. The repairs of X1 and X2 must fit in the 9 uW left.
+     - ``conv`` row power; the breakdown in the README.
+
+Budget review of the cost cut
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - A cost cut done at 4 CPU-h leaves no room for the model and logic inside one 3 CPU-h budget.
+     - blocks the model and logic landing
+     - One budget of 3 CPU-h for the whole run. Not reached: the test-mode window alone is 960 clocks, about
+       21,000 CPU-s at the present cost of a clock.
+     - CI's printed wall and CPU time; the README's cost table.
+   * - Y2
+     - Test mode holds two thirds of the clocks, reltol 1e-3 is ruled out for conv, and twenty runs share
+       eight cores.
+     - the bar cannot be met by the levers first named
+     - Each lever measured in order (design notes, cost on the drawn core): eight runs on eight cores cost 19
+       to 21 CPU-s a clock at tt; reltol 1e-3 in test mode counted 5 to 7 high on the schematic core and
+       stopped one run; the test-mode start was not shortened. The test-mode driver can hold its levels to
+       spare cores shared by the three corners (``WOLTAM_SPARE_CORES``), but CI still starts every level at
+       once, since the strict setting would take it past 7,200 s.
+     - CPU-s a clock of each whole-converter bench in the README.
+   * - Y3
+     - About 460 clocks of start in conv read no figure.
+     - cost
+     - Tried: the clock started 4 clocks before reset ends at every level but 0.65 V. The mean code moved by
+       up to 0.65 % FS at tt and V_i drifted 17 to 46 mV over the measured clocks, since the oscillator's
+       gain sets V_i's level in the loop, so the full start was kept.
+     - The shift of each conv figure, in the design notes.
+   * - Y4
+     - The agreement sweep and the test count's shift-out were not budgeted.
+     - pushes CI over its limit
+     - The locked rows name the sweep's figures on two benches (conv.code_error_pct and agreement.error_pct),
+       and benches share no results, so one bench cannot print both as the plan asks. The agreement's cost
+       stays to be budgeted with the model.
+     - The tool notes' budget of the model and logic; CI time.
+   * - Y5
+     - conv and testmode run with ``minutes = 100``, over the 30-minute aim.
+     - a loose gate
+     - Not met. A test-mode level takes about 45 minutes of CPU at ss_cold on its own core, so no setting at
+       or under 30 minutes holds it, and with twenty simulations on eight cores it ran 95 minutes in CI; gro
+       ran past its 30 minutes there. testmode now has 150 minutes and gro 90. Test-mode options were judged
+       on the schematic core, where test mode counts.
+     - ``minutes`` in signoff/woltam.toml.

@@ -22,11 +22,13 @@ VIN --[ vtoi: rppd, FVF ]--I_m--> V_i --[ idc: ramp, detector ]--crossed--> [ gr
 ## Results
 
 The table gives the state of each row, one corner a column (tt / ss_cold / ff_hot). Every figure comes from
-the `signoff run signoff/woltam.toml` of this state in the work tree (the run that set `signoff/pending`, before
-the clean-clone CI run of the same state), in which the four drawn cells (woltam_bias, woltam_vtoi, woltam_idc,
+the clean-clone CI run of commit 2c33e2a (its converter benches are those of this state) and agrees with the
+work-tree `signoff run` of the state before it, in which the four drawn cells (woltam_bias, woltam_vtoi, woltam_idc,
 woltam_fbarray) are simulated extracted (C only) in every bench and the other blocks from their schematics
-with estimated wire loads, except where a row names a `signoff sim` run made while this state was built. That
-run ended in SIGNOFF OPEN: every row that failed stands on the pending list. Rows that are not met stand in
+with estimated wire loads, except where a row names a `signoff sim` run made while this state was built. The
+gro rows (K, steps, reference charge) come from that work-tree run, since the gro bench ran past its time limit
+in the CI run (see Simulation cost); the work-tree run ended in SIGNOFF OPEN, with every failed row on the
+pending list. Rows that are not met stand in
 `signoff/pending`, which CI prints.
 
 | Figure | Specification or row | Result | Bench, netlist |
@@ -60,6 +62,29 @@ The mean code is charge corrected: the unit step q_u is the slope of V_i's chang
 of P2) against that clock's code in the same run, and the mean is (sum of codes - (V_i,last - V_i,first)/q_u)
 over the 16 measured clocks. conv prints q_u, the correction and V_i at both ends.
 
+### Supply current by block
+
+The supply current of each block at tt and 0.65 V, averaged over the 16 measured clocks, comes from one run of
+the conv deck with a 0 V source in each block's supply (extracted core, outside CI). That run read
+490.9 uW, and the bench's own clock buffer draws the rest.
+
+| Block | Current | Share |
+|---|---|---|
+| woltam_gro, ring and reference pump | 135.8 uA | 33 % |
+| woltam_fbarray, master and seven units | 118.8 uA | 29 % |
+| woltam_idc, integrator and detector | 52.8 uA | 13 % |
+| woltam_bias | 32.5 uA | 8 % |
+| woltam_clkgen | 28.2 uA | 7 % |
+| woltam_sampler | 17.2 uA | 4 % |
+| IBIAS, from the bench | 10.0 uA | 2 % |
+| woltam_vtoi | 8.0 uA | 2 % |
+| woltam_thermo | 4.3 uA | 1 % |
+| total | 407.6 uA, 489.1 uW | |
+
+Supply power is 9 uW under the specification's 0.5 mW, so the repairs still open on the drawn array and
+detector must return current from elsewhere. The largest users are the reference pump and the array's master,
+which runs at 40 uA so that the units' gate line settles within the start.
+
 ### Drawn core
 
 `layout/woltam_core.tcl` draws woltam_bias, woltam_vtoi, woltam_idc and woltam_fbarray with the kit's Magic
@@ -81,9 +106,13 @@ whole number of track pitches wide, so every unit's SEL and SELB spines sit alik
 things still fail on the drawn core (see the design notes and `signoff/pending`): test mode does not count,
 since the detector's first node DET, with its drawn wiring, rises too slowly in P2 when DI is coupled to V_i
 through C8; the drains' 100 fF lowers the unit charge at ff_hot, where dc_code reads up to 29.1 % FS; and the
-unit charge moves 5 to 16 % with V_i. A planted fault in the layout script
+unit charge moves 5 to 16 % with V_i.
+
+Two faults are planted in copies of the project by `signoff run`. The layout fault
 (`tests/faults/layout_column_pitch.patch`, columns off the track pitch) must make array_inl fail on the
-extracted array.
+extracted array. The circuit fault (`tests/faults/gro_master_cap_width.patch`) enters the second holding
+capacitor of the oscillator reference's master 100 um wide in place of 10 um, so the reference settles late
+and reference_startup must fail (1.56 / 1.26 / 2.26 % against 1 %, `signoff sim` of startup at each corner).
 
 ![drawn core](doc/woltam_core.png)
 
@@ -91,6 +120,11 @@ extracted array.
 
     make sim      # the converter at typical: mean code and supply power at three input levels
     make check    # the project's own Tcl tests, then signoff run on every configuration in signoff/
+
+`make layout` stops with an error when Magic fails or a GDS is missing, and when `$PYTHON_EXE` (python3 by
+default) has no KLayout module. The testmode bench runs its five levels on its own core and on spare cores
+that the three corners share; `make check TESTMODE_SPARE=N` sets how many, and the default of 12 starts every
+level at once (see Simulation cost).
 
 `make gro` prints the oscillator's K, its most steps a clock and its reference charge at the three corners, and
 `make noise` prints the input-referred noise of the V-to-I, bias and array (an estimate from `.noise`, since
@@ -107,35 +141,42 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Simulation cost
 
-The whole converter has about 1,300 PSP devices. CI runs the stock ngspice 45 build, one thread a run, with gear
-integration and reltol 1e-4. Most of a clock's cost comes from the clock tree, the window line, the sampler's
-flip-flops and the reference pump, which switch at every clock edge, so a clock in reset costs nearly as much
-as a converting one.
+The whole converter has 1,234 PSP devices with the core extracted, 802 of them in standard cells. CI runs the
+stock ngspice 45 build, one thread a run, with gear integration and reltol 1e-4. A clock costs as much in
+reset as converting, since the window line, the clock tree, the sampler's flip-flops and the reference pump
+switch at every edge; the clock generator alone sets 524 of the converter's 680 to 720 time points a clock.
 
-| Bench | Start | Clocks | Run time of one run (wall) | CPU a clock |
-|---|---|---|---|---|
-| conv, one level | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 809 to 2,246 s at tt, 2,149 to 3,061 s at ss_cold, 915 to 2,324 s at ff_hot (ngspice's analysis time) in the work-tree `signoff run` of this state, extracted core (up to 35 runs on 8 cores) | 14 CPU-s at tt on a quiet machine (543 to 563 CPU-s a run), schematic core; not measured again on the extracted core |
-| testmode, one level | clock stopped 0.4 us, 20 clocks in reset | 84 | 4,053 to 4,164 s at tt, 5,230 to 5,290 s at ss_cold, 3,949 to 4,063 s at ff_hot in the same run; 1,096 to 1,123 s at tt with only its own five runs on the machine (`signoff sim`, schematic core) | about 13 CPU-s at tt, schematic core; not measured again on the extracted core |
-| whole `.ci/run` | | 15 x 40 + 15 x 84 = 1,860 | 6,206 s for the clean-clone `.ci/run` of commit 14500a4 (SIGNOFF OPEN for the converter, SIGNOFF PASS for the five cell configurations, exit 0); 6,717 s for `signoff run signoff/woltam.toml` alone in the work tree before it | 47,409 CPU-s (13.2 hours) for that `.ci/run`, as it printed it; 51,853 CPU-s (14.4 hours) for the work-tree `signoff run`, from `/usr/bin/time` |
+| Bench, one level | Start | Clocks | CPU a run, 8 runs on 8 cores | CPU a clock | Start's share | Wall a run in CI |
+|---|---|---|---|---|---|---|
+| conv | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 845 / 1,297 / 828 CPU-s | about 19-21 / 28-32 / 16-22 CPU-s | 52 / 49 / 44 % (stopped clock and reset) | 847 to 2,235 / 2,192 to 2,334 / 948 to 2,273 s |
+| testmode | clock stopped 0.4 us, 20 clocks in reset | 84 | not timed on the extracted core; 1,375 to 1,414 CPU-s at tt on the schematic core | about 15 CPU-s at tt, schematic core | 24 % at tt, schematic core | 4,309 to 4,399 / 5,653 to 5,747 / 4,187 to 4,389 s |
 
-Every figure of the rows is taken at reltol 1e-4. reltol 1e-3 took a third of the time but counted 59 codes in
-16 clocks against 49 and read q_u as 12.1 mV against 20.1 mV, so it was not adopted. KLU gave the same codes at
-98 % of the time and is not used. The fbarray bench takes 20 ps as its largest step in place of 5 ps, which
-moved its INL by 0.008 % FS (0.935 to 0.927 % FS on the extracted array at tt) and cut its time about four
-times.
+The CPU figures come from runs of the CI decks outside CI with ``stop`` and ``rusage`` added (tt / ss_cold /
+ff_hot, conv at 0.65 V on the extracted core, `/usr/bin/time`), the wall figures from ngspice's analysis time
+in the clean-clone run of commit 2c33e2a, where up to twenty simulations shared eight cores. That run took
+7,410 s of wall time and 54,499 CPU-s (15.1 hours, as `.ci/run` printed them) and ended in SIGNOFF FAIL after
+the converter's configuration: the gro bench at tt ran past its 30-minute limit while it shared the cores
+with the test-mode levels, and the sine record and two trial runs shared the machine for its first 40
+minutes. The gro rows gave no figure in it; every other row gave the figures of the table above, level
+for level. The five cell
+configurations, run afterwards on the same build, each gave SIGNOFF PASS in 14 to 25 s. gro now has a
+90-minute limit and testmode 150, and signoff runs twelve jobs, so that the test-mode levels, the longest
+chain (95 minutes at ss_cold), start with the first conv runs instead of 18 minutes later; that setting has
+not been through a whole CI run yet.
 
-The whole run is over the 3 CPU-hours aimed for, mostly through the 15 test-mode runs of 84 clocks and the 15
-conv runs of 40 clocks. The work-tree `signoff run` of the converter's configuration on this state took
-6,717 s of wall time and 51,853 CPU-s on eight cores, with a single-thread trace of the test-mode deck sharing its
-last 20 minutes. The clean-clone run of commit 8da6206, the first with the extracted core in every bench, took
-6,079 s of wall time and 45,355 CPU-s (12.6 hours, read from `/proc` by `.ci/run`) on eight cores, with a
-`make sim` of another clone sharing its last 25 minutes; it ended after the converter's configuration, whose
-verdict was SIGNOFF FAIL, so the cell configurations did not run in it. The clean-clone `.ci/run` of commit
-14500a4 took 6,206 s and 47,409 CPU-s and ended green. `make sim` on a clean clone of the same commit took
-664 s with one single-thread trial run beside it (1,092 s for commit 8da6206) and printed the tt DC figures of the
-table. The time grows with the load: the testmode bench starts its five levels at once at each corner, so a
-whole run puts about 20 simulations on eight cores. The time of each CI run is printed in the closing line of
-`.ci/run`.
+The whole run stays far over the 3 CPU-hours aimed for. The test-mode window alone is 15 levels of 64
+clocks, about 21,000 CPU-s at the present cost of a clock. Three levers were measured and none was adopted
+(design notes, cost on the drawn core): conv with 16 fewer clocks in reset left V_i drifting 17 to 46 mV and
+moved the code error by up to 0.65 % FS at tt; reltol 1e-3 in test mode counted 5 to 7 high and stopped one
+run; and holding the run to eight simulations at once would make CI take about two hours by a schedule of the
+measured run times, since the test-mode levels then queue behind each other. The next lever is the cost of a
+clock itself, three quarters of whose time points come from the window line, or a test-mode start and
+tolerance whose shift is within one count. Every figure of the rows is taken at reltol 1e-4. The fbarray
+bench takes 20 ps as its largest step in place of 5 ps, which moved its INL by 0.008 % FS and cut its time
+about four times.
+
+`make sim` on a clean clone of commit ed03d38, with an empty HOME and the machine otherwise idle, took
+SIMWALL s and printed the tt DC figures of the table.
 
 ## Layout of the repository
 
