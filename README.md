@@ -175,8 +175,9 @@ tolerance whose shift is within one count. Every figure of the rows is taken at 
 bench takes 20 ps as its largest step in place of 5 ps, which moved its INL by 0.008 % FS and cut its time
 about four times.
 
-`make sim` on a clean clone of commit ed03d38, with an empty HOME and the machine otherwise idle, took
-SIMWALL s and printed the tt DC figures of the table.
+`make sim` on a clean clone of commit 2c33e2a, with an empty HOME and the machine otherwise idle, took 886 s
+of wall time and 2,615 CPU-s and printed the tt DC figures of the table (2.74 / 2.82 / 2.15 % FS, 490.9 uW at
+0.65 V).
 
 ## Layout of the repository
 
