@@ -124,7 +124,7 @@ and reference_startup must fail (1.56 / 1.26 / 2.26 % against 1 %, `signoff sim`
 `make layout` stops with an error when Magic fails or a GDS is missing, and when `$PYTHON_EXE` (python3 by
 default) has no KLayout module. The testmode bench runs its five levels on its own core and on spare cores
 that the three corners share; `make check TESTMODE_SPARE=N` sets how many, and the default of 12 starts every
-level at once (see Simulation cost).
+level at once, and `SIGNOFF_JOBS` (12 by default) sets signoff's jobs (see Simulation cost).
 
 `make gro` prints the oscillator's K, its most steps a clock and its reference charge at the three corners, and
 `make noise` prints the input-referred noise of the V-to-I, bias and array (an estimate from `.noise`, since
