@@ -111,11 +111,20 @@ proc testmode::main {} {
     while {[llength $waiting] > 0 || [llength $running] > 0} {
         set still {}
         foreach {level folder channel token} $running {
-            if {[file exists [file join $folder status]]} {
-                close $channel
-                if {$token ne ""} {file delete $token}
-            } else {
+            read $channel
+            if {![eof $channel]} {
                 lappend still $level $folder $channel $token
+                continue
+            }
+            fconfigure $channel -blocking 1
+            if {[catch {close $channel} message]} {
+                puts stderr "testmode: vin = $level: $message"
+                exit 1
+            }
+            if {$token ne ""} {file delete $token}
+            if {![file exists [file join $folder status]]} {
+                puts stderr "testmode: vin = $level: the run left no status"
+                exit 1
             }
         }
         set running $still
@@ -128,7 +137,9 @@ proc testmode::main {} {
             }
             set waiting [lassign $waiting level folder]
             set script "cd '$folder' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status.part; mv status.part status"
-            lappend running $level $folder [open |[list sh -c $script] r] $token
+            set channel [open |[list sh -c $script] r]
+            fconfigure $channel -blocking 0
+            lappend running $level $folder $channel $token
         }
         if {[llength $running] > 0} {after 2000}
     }
