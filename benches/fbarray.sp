@@ -1,5 +1,5 @@
 fbarray bench
-.param tc=25n t0=10n tfb=1n te=100p vi_low=0.45 vi_high=0.65
+.param tc=25n t0=10n tfb=0.5n te=100p vi_low=0.45 vi_high=0.65
 
 vdd vdd 0 {vdd}
 
@@ -23,7 +23,8 @@ vlow low 0 {vi_low}
 vhigh high 0 {vi_high}
 xdut vdd 0 iu win fb0 fb1 fb2 fb3 fb4 fb5 fb6 vi woltam_fbarray
 
-* codes 4 4 then 0 to 7, one per clock
+* codes 4 4 then 0 to 7, one per clock; the fb bus settles about 0.65 ns after CLK falls, before the window opens at
+* every corner (1.125 ns at ff_hot), as the sorter's bus does in the converter
 vc0 c0 0 pwl(0 {vdd} {t0+2*tc+tfb} {vdd} {t0+2*tc+tfb+te} 0 {t0+3*tc+tfb} 0 {t0+3*tc+tfb+te} {vdd})
 vc1 c1 0 pwl(0 {vdd} {t0+2*tc+tfb} {vdd} {t0+2*tc+tfb+te} 0 {t0+4*tc+tfb} 0 {t0+4*tc+tfb+te} {vdd})
 vc2 c2 0 pwl(0 {vdd} {t0+2*tc+tfb} {vdd} {t0+2*tc+tfb+te} 0 {t0+5*tc+tfb} 0 {t0+5*tc+tfb+te} {vdd})
@@ -40,7 +41,7 @@ xb5 fb5 c5 vdl 0 sg13g2_buf_1
 xb6 fb6 c6 vdl 0 sg13g2_buf_1
 
 .option method=gear reltol=1e-4
-.save v(low) v(high) i(vvi) i(vdd) v(vdd) v(win) v(clk) v(xdut.selb0) v(xdut.selb1) v(xdut.selb2) v(xdut.selb3) v(xdut.selb4) v(xdut.selb5) v(xdut.selb6) v(xdut.dump0)
+.save v(fb6) v(low) v(high) i(vvi) i(vdd) v(vdd) v(win) v(clk) v(xdut.selb0) v(xdut.selb1) v(xdut.selb2) v(xdut.selb3) v(xdut.selb4) v(xdut.selb5) v(xdut.selb6) v(xdut.dump0)
 
 .control
 tran 20p 261n
@@ -77,6 +78,8 @@ let skew_ps = max(vecmax(ton) - vecmin(ton), vecmax(toff) - vecmin(toff)) * 1e12
 meas tran win_rise when v(win)=$&vmid rise=1 td=$&ta
 meas tran win_fall when v(win)=$&vmid fall=1 td=$&ta
 let win_ns = (win_fall - win_rise) * 1e9
+meas tran fb_rise when v(fb6)=$&vmid rise=1 td=$&ta
+let fb_lead_ns = (win_rise - fb_rise) * 1e9
 let unit = (q[1,7] - q[0,6]) / q_u_fc - 1
 let unit_sigma_pct = sqrt(mean(unit * unit) * 7 / 6) * 100
 let unit_max_pct = vecmax(abs(unit)) * 100
@@ -101,6 +104,7 @@ echo "q_u_fc = $&q_u_fc"
 echo "inl_pct = $&inl_pct"
 echo "skew_ps = $&skew_ps"
 echo "win_ns = $&win_ns"
+echo "fb_lead_ns = $&fb_lead_ns"
 echo "i_u_ua = $&i_u_ua"
 echo "i_u5_ua = $&i_u5_ua"
 echo "unit_sigma_pct = $&unit_sigma_pct"

@@ -12,8 +12,9 @@ von on 0 {vdd}
 xfb vdd 0 iu on on on on 0 0 0 0 vi woltam_fbarray
 vvi vi 0 0.55
 
-* a test current into the unit gate line, AC only, finds the three units' transconductance from that line
-* without naming a device inside the array, whose extracted netlist names its devices by number
+* a test current into the array's input reaches the unit gate line through the cascode bias resistor, and the
+* line's own voltage gives the three units' transconductance without naming a device inside the array, whose
+* extracted netlist names its devices by number
 iinj 0 iu dc 0 ac 1
 
 * lone rppd of R_in's size, to show that the resistor model makes noise
@@ -29,7 +30,7 @@ hres res 0 vrtest 1
 
 .control
 ac lin 1 1k 1k
-let gm_units = abs(i(vvi) / v(iu))
+let gm_units = abs(i(vvi) / v(xfb.gate))
 set gm_units = "$&gm_units"
 
 * V-to-I, input-referred through its own transconductance
@@ -49,7 +50,7 @@ noise v(units) vs dec 20 1k 1meg 1
 setplot noise4
 let units_total = onoise_total
 set units_total = "$&units_total"
-noise v(iu) vs dec 20 1k 1meg 1
+noise v(xfb.gate) vs dec 20 1k 1meg 1
 setplot noise6
 let line_total = onoise_total * $gm_units
 let own_total = sqrt($units_total^2 - line_total^2)

@@ -1,5 +1,5 @@
 woltam unitcharge: unit charge at the lowest and highest V_i of the loop
-.param tc=25n t0=10n tfb=1n te=100p vi_low=0.45 vi_high=0.65
+.param tc=25n t0=10n tfb=0.5n te=100p vi_low=0.45 vi_high=0.65
 
 vdd vdd 0 {vdd}
 
@@ -22,7 +22,8 @@ vlow low 0 {vi_low}
 vhigh high 0 {vi_high}
 xdut vdd 0 iu win fb0 fb1 fb2 fb3 fb4 fb5 fb6 vi woltam_fbarray
 
-* codes 4 4 then 0 to 7, one per clock
+* codes 4 4 then 0 to 7, one per clock; the fb bus settles before the window opens at every corner, as in the
+* fbarray bench
 vc0 c0 0 pwl(0 {vdd} {t0+2*tc+tfb} {vdd} {t0+2*tc+tfb+te} 0 {t0+3*tc+tfb} 0 {t0+3*tc+tfb+te} {vdd})
 vc1 c1 0 pwl(0 {vdd} {t0+2*tc+tfb} {vdd} {t0+2*tc+tfb+te} 0 {t0+4*tc+tfb} 0 {t0+4*tc+tfb+te} {vdd})
 vc2 c2 0 pwl(0 {vdd} {t0+2*tc+tfb} {vdd} {t0+2*tc+tfb+te} 0 {t0+5*tc+tfb} 0 {t0+5*tc+tfb+te} {vdd})

@@ -699,6 +699,8 @@ Unit charge of the drawn array at ff_hot
    0.54 V at ff_hot), so the loss is near zero at tt and about 10 % of Q_u at ff_hot. A dump level that
    follows the detector's trip point, or drains with less wiring, would remove it; neither is built, and
    dc_code and dc_code_full_scale stand in signoff/pending at ff_hot.
+   The unit cascodes of the next section keep the drains still, and conv at ff_hot now reads 5.30 / 8.46 /
+   11.41 % FS at 0.55 / 0.65 / 0.75 V.
 
 Test mode on the drawn detector
    With the core extracted, the testmode bench counts 3 at every level at ff_hot (``signoff sim`` run), so
@@ -849,3 +851,112 @@ Time limits in the shared run
    testmode 150, and signoff runs twelve jobs so that the test-mode levels start with the first conv runs.
    The sine record and two trial runs shared the machine for the first 40 minutes of that run.
 
+
+Feedback array at every corner
+------------------------------
+
+The specification's array INL row names no corner, so its 20 mismatch samples now run at tt, ss_cold and
+ff_hot. The drawn array met it at tt alone: the worst of 20 samples read 0.221 % FS at tt, 0.349 at ss_cold
+and 0.681 at ff_hot. Figures below come from ``signoff sim`` runs of the ``fbarray`` bench on the extracted
+array, and from copies of its extracted netlist where a trial says so.
+
+Feedback bus racing the window in the bench
+   The bench switched the fb bits 1.0 ns after CLK fell, and the window opens 1.125 ns after it at ff_hot, so
+   at ff_hot the bits and the opening edge raced: 0.551 % FS without mismatch, against 0.250 % FS with the
+   bits settled first. In the converter the sorter's bus settles at least 0.47 ns before the window (the
+   ``timing`` bench). The bench and the ``unitcharge`` bench now switch the bits 0.5 ns after CLK falls, and
+   the fbarray bench prints the lead of the last bit over the window (``fb_lead_ns``, 0.76 / 1.23 / 0.52 ns
+   at tt / ss_cold / ff_hot).
+
+Column gradient of the drawn array
+   Without mismatch and with the bits settled, the unit charges at ff_hot ran from -0.27 % of the mean for
+   unit 0 to +0.34 % for unit 6. Each unit's SEL and SELB spines ran beside its drain's straps down to the
+   drain's track, and the tracks of the seven drains stand one above the other, so each strap was 2.4 um
+   shorter than the last: the drain's coupling fell from 1.04 to 0.53 fF to SEL and from 2.50 to 1.57 fF to
+   SELB between unit 0 and unit 6. The two switch edges then left (C_SEL - C_SELB) V_DD of charge on V_i in
+   every window, 0.54 fC more for unit 6 than for unit 0. With those capacitances deleted from a copy of the
+   extracted netlist the INL at ff_hot fell from 0.250 to 0.091 % FS, and with every drain capacitance deleted
+   to 0.035 % FS. Moving the logic columns had kept the couplings alike from unit to unit but not equal.
+
+   The switch pairs and dump devices now sit in a row of their own above the logic, turned upside down, so
+   that SEL and SELB reach the switch gates from below and the drains leave upwards towards the array; the
+   local nets of the seven units share one track level each, so that every unit's column is drawn alike; and
+   the drain spines have VSS shield spines between them. The drain's coupling to SEL and SELB is then 0.064 and
+   0.065 fF for every unit, the drains couple 0.25 to 0.27 fF to each other (3.35 fF between neighbours before
+   the shield spines), and the INL without mismatch reads 0.088 / 0.099 / 0.053 % FS. The row still failed at
+   ss_cold: 0.322 % FS worst of 20, with a unit sigma of 0.277 % (RMS over the samples).
+
+Unit matching at ss_cold
+   At ss_cold and V_i of 0.55 V the switch to V_i has a V_SG of only 0.65 V and drops 98 mV (44 mV at tt,
+   23 mV at ff_hot), so it runs near saturation and its threshold largely sets the drain's level. Its 2.5 mV
+   sigma, on a drain of about 100 fF, is about 0.2 % of Q_u. Trials on copies of the extracted netlist at
+   ss_cold agree: with mismatch on the switches alone the unit sigma read 0.24 % (6 samples), on the unit
+   sources alone 0.14 % and on the dump devices alone 0.11 %, against 0.09 % without mismatch; with the
+   drains' wiring deleted the worst of 20 read 0.182 % FS against 0.347; and switches twice as wide (12 um)
+   did not help (0.30 % over 4 samples), since the wider switch still runs near saturation at that drive.
+
+   Each unit now has a PMOS cascode (10/0.5 um, two fingers) against its switch pair, so the long drain from
+   the two array rows is the cascode's source and only the cascode's drain, about 10 fF of wiring, swings at
+   the window edges. The master has a cascode of its own (40/0.5 um) in its diode loop, with RCAS (rppd,
+   3.77 kOhm at tt) between the unit gate line GATE and the input IREF, whose 0.15 V at 40 uA sets the cascode
+   gates: master and units see one drain voltage, and the long drains move by under 1 mV between the two
+   switch states. At ss_cold the units keep 0.21 V across them and the cascodes 0.23 V at V_i of 0.55 V
+   (prototype on a copy of the extracted netlist). No current is added. The extracted array then reads:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - INL without mismatch (% FS)
+        - INL worst of 20 (% FS)
+        - Unit sigma, RMS of 20 (%)
+      * - tt
+        - 0.015
+        - 0.151
+        - 0.094
+      * - ss_cold
+        - 0.050
+        - 0.136
+        - 0.128
+      * - ff_hot
+        - 0.016
+        - 0.178
+        - 0.095
+
+   The noise bench injects its test current at IREF, which reaches the gate line through RCAS, and reads the
+   line itself (``xfb.gate``): 137.3 uV rms at tt (138.6 before), an estimate from ``.noise``.
+
+   The cascodes mend most of review finding X1 too (``signoff sim`` runs of this state, extracted core). The
+   unit charge moves 2.21 / 1.17 / 3.09 % between V_i of 0.45 and 0.65 V (10.9 / 5.0 / 16.4 % before
+   them), since the cascode's drain and switch pair, about 10 fF, still jump between the dump
+   level and V_i. conv reads code errors of 0.11 / 0.20 / 0.31 / 0.49 / 0.20 % FS at tt from 0.45 to 0.85 V
+   (2.56 / 2.74 / 2.82 / 2.15 / 0.94 before), 2.36 / 0.60 / 1.45 / 3.69 / 6.00 at ss_cold and 2.26 / 5.30 /
+   8.46 / 11.41 / 13.87 at ff_hot (14.6 / 20.6 / 25.9 / 29.1 / 31.0 before), with q_u 19.3 mV at tt and
+   20.5 mV at ff_hot at 0.65 V, no late feedback bit, and 487 uW at tt and 0.65 V (491 before). V_i still moves
+   58.2 mV over the measured clocks at ss_cold and 0.85 V (full_scale_settled, pending). The window delay
+   reads 1.412 / 1.971 / 1.124 ns with 0.475 / 0.469 / 0.464 ns from the last fb bit (``timing``).
+
+Crossings of the cascoded array
+   The ``fbarray`` bench on the schematic array with its cascodes (``make crossings`` configuration, one run
+   each, without mismatch) reads an INL of 0.037 / 0.029 / 0.024 / 0.035 % FS and a unit current of 9.96 /
+   10.02 / 9.99 / 10.01 uA at ss and -40 C, ff and 85 C at 1.08 V, ss at bcs and 1.32 V, and ff at wcs and
+   1.08 V, so the cascodes keep their headroom at the low-supply crossings.
+
+Planted layout fault of the array
+   The planted fault that set the logic columns off the track pitch no longer moves the drains' couplings
+   (to within 0.001 fF in a copy of the layout script), since SEL and SELB no longer pass the drains, so it was
+   retired with the drawing it tested. The slip that the new drawing must catch is the switch row entered
+   without its flip: LVS and DRC pass, and the INL at tt without mismatch reads 0.419 % FS (one run outside
+   CI). It is not a planted fault in CI, because a fault reruns all 60 array samples and CI has no room for
+   them; the LVS fault on the array's dummy gate stays.
+
+Cost of the array's samples
+   The row's 60 samples at three corners cost about 3,600 CPU-s more than its 20 at tt, in a CI run that had
+   240 s left. A larger largest step for the fbarray bench was tried on the same seeds: 50 ps took 44.5 CPU-s
+   a run at ff_hot against 66.9 at 20 ps, but moved the INL of single samples by -0.037 to +0.046 % FS over
+   all 60 (worst of 20: 0.137 / 0.168 / 0.150 % FS against 0.151 / 0.136 / 0.178), and 100 ps by up to
+   +0.027 % FS over six samples at ss_cold; both are more than a tenth of the row's 0.3 % FS, so the bench
+   keeps 20 ps. The ``unitcharge`` bench at 20 ps in place of 5 ps took 76 against 272 CPU-s at tt, but
+   moved q_u_change_pct by -0.005 / -0.017 / +0.004 % at tt / ss_cold / ff_hot, over a tenth of its row's
+   0.1 %, so it keeps 5 ps too. The retired layout fault takes its 20 array runs out of CI, so the row's
+   samples add about 1,800 CPU-s to CI, and the cascodes add 22 devices to the converter's 1,234.

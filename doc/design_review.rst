@@ -248,12 +248,11 @@ that the project does not run. Its findings were each seen in a run or in the fi
        the window closes. Q_u moves 10.9 / 5.0 / 16.4 % between V_i of 0.45 and 0.65 V, and dc_code reads
        20.6 to 29.1 % FS at ff_hot.
      - blocks dc_code at ff_hot, unit_charge_swing, and through the model sfdr and sndr
-     - Not repaired yet. Three attempts are recorded in the design notes (a unit cascode and a dump node held
-       at V_i in trial netlists, a follower that holds DUMP near V_i). The repair (a cascode at each switch
-       pair, a dump level that follows V_i, a redrawn array) follows the model, the test logic and the
-       datasheet.
-     - ``unitcharge`` and ``conv`` at three corners on the extracted array (unit_charge_swing, dc_code and
-       dc_code_full_scale pending, figures from the clean-clone CI run in the README).
+     - A cascode on each unit against its switch pair, with the array redrawn (X8), leaves about 10 fF
+       swinging: Q_u moves 2.21 / 1.17 / 3.09 % and dc_code reads 5.3 to 11.4 % FS at ff_hot. A dump level
+       that follows V_i is not built.
+     - ``unitcharge`` and ``conv`` at three corners on the extracted array (unit_charge_swing pending, figures
+       from ``signoff sim`` runs in the README).
    * - X2
      - With the core extracted, test mode counts 4 at every level at tt and ss_cold. The detector's first
        stage slews DET with under 1 uA near its trip, DET carries 15 fF of wiring and DI follows V_i late.
@@ -306,6 +305,17 @@ that the project does not run. Its findings were each seen in a run or in the fi
      - The supply current of each block at tt is in the README, from a run of the conv deck with a 0 V source
        in each block's supply. The repairs of X1 and X2 must fit in the 9 uW left.
      - ``conv`` row power; the breakdown in the README.
+   * - X8
+     - Array INL read 0.349 % FS at ss_cold and 0.48 at ff_hot, worst of 20.
+     - blocks array_inl
+     - Switch pairs in a flipped row of their own; a cascode on each unit.
+     - ``fbarray`` at three corners: 0.151 / 0.136 / 0.178 % FS.
+   * - X9
+     - The README called SFDR unbuilt although the extracted core's sine record fails it, and invited a shared
+       digital supply whose noise was never measured.
+     - misleads a user
+     - Both stated in the README and the pending list.
+     - Documents only.
 
 Budget review of the cost cut
 -----------------------------

@@ -140,12 +140,27 @@ proc mim_piece {width length nets} {
         [list [list $cell 0 0 0]] $shapes $terminals]
 }
 
-# a row is {kind body entries ?right?}, kind n, p or c for passives, bottom row first, right to end it flush
-# with the widest row
+# a row is {kind body entries ?options?}, kind n, p or c for passives, bottom row first; option right ends it
+# flush with the widest row, flip turns its devices upside down
 # entry NAME draws the whole device, NAME*k k fingers of it, dummy:NAME one shorted finger of its size,
 # gap:W leaves W um free for spines
 
-proc row_pieces {body entries devices} {
+# a MOS piece turned upside down, its gates facing the channel below and its sources and drains the one above
+proc flip_piece {piece} {
+    lassign $piece left right bottom top instances shapes terminals
+    set instances [lmap item $instances {lset item 1 v}]
+    set shapes [lmap item $shapes {
+        lassign $item layer x1 y1 x2 y2
+        list $layer $x1 [expr {-$y2}] $x2 [expr {-$y1}]
+    }]
+    set terminals [lmap item $terminals {
+        lassign $item net x y layer direction
+        list $net $x [expr {-$y}] $layer [expr {$direction eq "up" ? "down" : "up"}]
+    }]
+    return [list $left $right [expr {-$top}] [expr {-$bottom}] $instances $shapes $terminals]
+}
+
+proc row_pieces {body entries devices {flip 0}} {
     upvar drawn drawn
     set pieces {}
     foreach entry $entries {
@@ -156,7 +171,8 @@ proc row_pieces {body entries devices} {
         }
         if {[regexp {^dummy:(.+)$} $entry -> name]} {
             lassign [dict get $devices $name] type nets width length fingers
-            lappend pieces [mos_piece $type [expr {double($width) / $fingers}] $length 1 [list $body $body $body]]
+            set piece [mos_piece $type [expr {double($width) / $fingers}] $length 1 [list $body $body $body]]
+            lappend pieces [expr {$flip ? [flip_piece $piece] : $piece}]
             continue
         }
         if {![regexp {^([^*]+)\*([0-9]+)$} $entry -> name count]} {
@@ -173,7 +189,8 @@ proc row_pieces {body entries devices} {
                 # short gates cannot share a diffusion, since their contact heads would touch
                 set step [expr {$length < 0.5 ? 1 : $count}]
                 for {set done 0} {$done < $count} {incr done $step} {
-                    lappend pieces [mos_piece $type [expr {double($width) / $fingers}] $length $step $nets]
+                    set piece [mos_piece $type [expr {double($width) / $fingers}] $length $step $nets]
+                    lappend pieces [expr {$flip ? [flip_piece $piece] : $piece}]
                 }
                 dict incr drawn $name $count
             }
@@ -243,7 +260,7 @@ proc rows_right {placed first last} {
     return $right
 }
 
-proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
+proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}} {shared {}}} {
     global strap_width track_width track_pitch device_gap half_gap channel_margin row_start tap_strap output
 
     foreach {name spec} $devices {set unplaced($name) 1}
@@ -252,7 +269,7 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
     # place pieces along each row; a MOS row gets its tap strip and its own terminal
     set placed {}
     foreach row $rows {
-        lassign $row kind body entries align
+        lassign $row kind body entries options
         foreach entry $entries {
             regexp {^(?:dummy:)?([^*]+)} $entry -> name
             if {![string match dummy:* $entry] && ![string match gap:* $entry]} {unset -nocomplain unplaced($name)}
@@ -263,7 +280,7 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
         set terminals {}
         set low 0.0
         set high 0.0
-        foreach piece [row_pieces $body $entries $devices] {
+        foreach piece [row_pieces $body $entries $devices [expr {"flip" in $options}]] {
             lassign $piece left right bottom top piece_instances piece_shapes piece_terminals
             set origin [expr {$x - $left}]
             foreach instance $piece_instances {
@@ -299,7 +316,7 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
                 lappend shapes [list nwell [expr {$tap_left - 0.5}] [expr {$low + 0.1}] [expr {$right + 0.6}] [expr {$high + 0.3}]]
             }
         }
-        lappend placed [list $instances $shapes $terminals $low $high $right $align]
+        lappend placed [list $instances $shapes $terminals $low $high $right [expr {"right" in $options}]]
     }
 
     # rows marked right end flush with the widest row
@@ -307,7 +324,7 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
     set aligned {}
     foreach row $placed {
         lassign $row instances shapes terminals low high right align
-        if {$align eq "right"} {
+        if {$align} {
             set shift [expr {$widest - $right}]
             set instances [lmap item $instances {lset item 2 [expr {[lindex $item 2] + $shift}]}]
             set shapes [lmap item $shapes {
@@ -362,8 +379,15 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
         foreach half {low high} {
             set previous $track_pitch
             set shielded 0
+            set slots [dict create]
             foreach key [lsort -command [list compare_order $order] [dict keys $tracks [list $channel $half *]]] {
                 set net [lindex $key 2]
+                set class [lsearch -exact -index 0 [lmap list $shared {expr {$net in $list}}] 1]
+                if {$class >= 0 && [dict exists $slots $class]} {
+                    dict set track_y $key [dict get $slots $class]
+                    continue
+                }
+                if {$class >= 0} {dict set slots $class $y}
                 set pitch [expr {[dict exists $spacing $net] ? [dict get $spacing $net] : $track_pitch}]
                 set y [expr {$y + max($pitch, $previous) - $track_pitch}]
                 if {[dict exists $shield_of $net] && !$shielded} {
@@ -534,6 +558,7 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
     foreach group $groups {
         foreach net [lindex $group 1] {dict set group_of $net [lindex $group 1]}
     }
+    set level [dict create]
     dict for {key span} $tracks {
         lassign $key channel half net
         lassign $span x1 x2
@@ -554,6 +579,17 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
         }
         rect m2 [expr {$x1 - 0.3}] [expr {$ty - $half_track}] [expr {$x2 + 0.3}] [expr {$ty + $half_track}]
         dict set drawn_span $key [list $x1 $x2]
+        dict lappend level [list $channel $half $ty] [list $x1 $x2 $net]
+    }
+
+    # nets that share a track level must keep apart along it
+    dict for {place spans} $level {
+        set spans [lsort -real -index 0 $spans]
+        foreach first [lrange $spans 0 end-1] second [lrange $spans 1 end] {
+            if {[lindex $second 0] - [lindex $first 1] < 1.0} {
+                error "$cell: [lindex $first 2] and [lindex $second 2] meet on the track at [lindex $place 2]"
+            }
+        }
     }
 
     # shields run beside the group's tracks and on to their own net's spine
@@ -564,6 +600,30 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}}} {
         if {$ty < $sy1 || $ty > $sy2} {error "$cell: shield at $ty misses the spine of [dict get $shield_of $net]"}
         rect m2 [expr {min($x1, $sx) - 0.3}] [expr {$ty - $half_track}] [expr {max($x2, $sx) + 0.3}] [expr {$ty + $half_track}]
         lappend track_vias [list $sx $ty]
+    }
+    # the spines of a shielded group, which sit one pitch apart, get a shield spine on each side, tied to every
+    # shield track that it crosses
+    foreach group $groups {
+        lassign $group pitch nets shield
+        if {$shield eq ""} continue
+        set xs [lsort -real [lmap net $nets {lindex [dict get $spines $net] 0}]]
+        foreach first [lrange $xs 0 end-1] second [lrange $xs 1 end] {
+            if {abs($second - $first - $pitch) > 0.01} {error "$cell: the spines of [lindex $nets 0]'s group are not one pitch apart"}
+        }
+        lassign [dict get $spines [lindex $nets 0]] - y1 y2
+        set crossed {}
+        foreach item $shield_tracks {
+            if {[lindex $item 2] in $nets} {
+                set ty [lindex $item 3]
+                lappend crossed $ty
+                set y1 [expr {min($y1, $ty)}]
+                set y2 [expr {max($y2, $ty)}]
+            }
+        }
+        foreach x [concat [expr {[lindex $xs 0] - $pitch / 2.0}] [lmap x $xs {expr {$x + $pitch / 2.0}}]] {
+            rect m3 [expr {$x - $half_strap}] [expr {$y1 - 0.16}] [expr {$x + $half_strap}] [expr {$y2 + 0.16}]
+            foreach ty $crossed {lappend track_vias [list $x $ty]}
+        }
     }
     dict for {net spine} $spines {
         lassign $spine sx y1 y2
@@ -746,14 +806,17 @@ draw_cell woltam_idc $devices $rows {VDD VSS VI IM IR CLKP PRE TEST CROSSED WIN}
 # woltam_fbarray
 
 set devices {
-    MM       {p {IREF IREF VDD VDD} 200 10 16}
+    MM       {p {MT GATE VDD VDD} 200 10 16}
+    MMC      {p {GATE IREF MT VDD} 40 0.5 8}
+    RCAS     {rppd {GATE IREF} 1 14.4}
     MDUMMYL  {p {VDD VDD VDD VDD} 50 10 4}
     MDUMMYR  {p {VDD VDD VDD VDD} 50 10 4}
 }
 for {set unit 0} {$unit < 7} {incr unit} {
-    dict set devices MU$unit  [list p [list DRAIN$unit IREF VDD VDD] 50 10 4]
-    dict set devices MS$unit  [list p [list VI SELB$unit DRAIN$unit VDD] 6 0.13 1]
-    dict set devices MD$unit  [list p [list DUMP$unit SEL$unit DRAIN$unit VDD] 6 0.13 1]
+    dict set devices MU$unit  [list p [list DRAIN$unit GATE VDD VDD] 50 10 4]
+    dict set devices MC$unit  [list p [list SW$unit IREF DRAIN$unit VDD] 10 0.5 2]
+    dict set devices MS$unit  [list p [list VI SELB$unit SW$unit VDD] 6 0.13 1]
+    dict set devices MD$unit  [list p [list DUMP$unit SEL$unit SW$unit VDD] 6 0.13 1]
     dict set devices MDUMP$unit [list p [list VSS VSS DUMP$unit VDD] 12 1 2]
     dict set devices MPA$unit [list p [list SELB$unit WIN VDD VDD] 0.84 0.13 1]
     dict set devices MPB$unit [list p [list SELB$unit FB$unit VDD VDD] 0.84 0.13 1]
@@ -763,15 +826,18 @@ for {set unit 0} {$unit < 7} {incr unit} {
     dict set devices MNI$unit [list n [list SEL$unit SELB$unit VSS VSS] 0.74 0.13 1]
 }
 
-# each unit's drivers sit in one column of the two logic rows, with a free slot after it for the unit's
-# own SEL and SELB spines, so that both stay a few microns long and alike for every unit; its dump device
-# (3.68 um) follows that slot, so that the dump node is one short track. A column is 18.0 um, a whole
-# number of track pitches, so that every unit's spines land in the same places about its devices.
+# each unit's drivers sit in one column of the two logic rows, and its cascode, switch pair and dump device
+# in the same column of a row of their own, turned upside down: SEL and SELB then reach the switch gates from
+# below and never pass the drains, which leave the cascodes upwards towards the array. The cascode's drain,
+# the only node that swings, is one short track. A column is 18.0 um, a whole number of track pitches, so that
+# every unit's spines land in the same places about its devices.
 set logic_n {gap:1.68}
 set logic_p {gap:1.68}
+set switches {MMC}
 for {set unit 0} {$unit < 7} {incr unit} {
-    lappend logic_n MNA$unit MNB$unit MNI$unit gap:5.32 gap:2.97 gap:3.68
-    lappend logic_p MPA$unit MPB$unit MPI$unit MS$unit MD$unit gap:2.97 MDUMP$unit
+    lappend logic_n MNA$unit MNB$unit MNI$unit gap:13.17
+    lappend logic_p MPA$unit MPB$unit MPI$unit gap:11.31
+    lappend switches gap:2.21 MC$unit MS$unit MD$unit gap:2.97 MDUMP$unit
 }
 
 # units and master in two rows, one the mirror of the other, so that all share one centroid
@@ -779,8 +845,10 @@ set array {MM*2 MU0*2 MU1*2 MM*2 MU2*2 MU3*2 MU4*2 MM*2 MU5*2 MU6*2 MM*2}
 set rows [list \
     [list n VSS $logic_n right] \
     [list p VDD $logic_p right] \
+    [list p VDD $switches {right flip}] \
     [list p VDD [concat MDUMMYL*2 $array MDUMMYR*2]] \
-    [list p VDD [concat MDUMMYL*2 [lreverse $array] MDUMMYR*2]]]
+    [list p VDD [concat MDUMMYL*2 [lreverse $array] MDUMMYR*2]] \
+    [list c {} {RCAS} right]]
 
 # the drains are wired alike for every unit, each between two VSS shields, so that every unit sees the
 # same load whichever units switch with it. Each unit dumps into a PMOS of its own: the level of a dump
@@ -789,15 +857,24 @@ set rows [list \
 set drains {}
 set selects {}
 set dumps {}
+set nodes {}
 for {set unit 0} {$unit < 7} {incr unit} {
     lappend drains DRAIN$unit
     lappend selects SEL$unit SELB$unit
     lappend dumps DUMP$unit
+    lappend nodes SW$unit
 }
 
-# V_i nearest the switches, so that its straps beside the drains' straps stay short
-set order [concat VDD $drains IREF VSS $selects VI]
+# the cascodes' drains, V_i and the dump nodes nearest the switches, so that their straps stay short, the
+# cascode gate line kept from SEL and SELB by VSS, and the unit gate line's spine among quiet nets, away from
+# the fb ports; the local nets of all units share one track level each, so that every unit's column is drawn
+# alike
+set order [concat $nodes VI $dumps VDD $drains MT GATE IREF VSS $selects]
+set shared {}
+foreach prefix {SW SEL SELB DUMP STACK} {
+    lappend shared [lmap unit {0 1 2 3 4 5 6} {string cat $prefix $unit}]
+}
 draw_cell woltam_fbarray $devices $rows {VDD VSS IREF WIN FB0 FB1 FB2 FB3 FB4 FB5 FB6 VI} $order \
-    [list [list 1.2 $drains VSS]] [concat $selects $dumps]
+    [list [list 1.2 $drains VSS]] [concat $selects $dumps $nodes] $shared
 
 quit -noprompt

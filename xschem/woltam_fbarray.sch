@@ -23,14 +23,30 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -900 -400 0 0 {name=MM l=10u w=200u ng=16 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=38p as=41.75p pd=206.08u ps=231.68u}
 C {lab_pin.sym} -880 -430 0 1 {name=lmms lab=VDD}
-C {lab_pin.sym} -920 -400 0 0 {name=lmmg lab=IREF}
-C {lab_pin.sym} -880 -370 0 1 {name=lmmd lab=IREF}
+C {lab_pin.sym} -920 -400 0 0 {name=lmmg lab=GATE}
+C {lab_pin.sym} -880 -370 0 1 {name=lmmd lab=MT}
 C {lab_pin.sym} -880 -400 0 1 {name=lmmb lab=VDD}
-T {master diode, four units at 40u: gate line settles in 1 us, not 2} -860 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -700 -400 0 0 {name=CIREF model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -700 -430 0 1 {name=lcirefa lab=IREF}
-C {lab_pin.sym} -700 -370 0 1 {name=lcirefb lab=VSS}
+T {master, four units at 40u: gate line settles in 1 us, not 2} -860 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -700 -400 0 0 {name=CGATE model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -700 -430 0 1 {name=lcgatea lab=GATE}
+C {lab_pin.sym} -700 -370 0 1 {name=lcgateb lab=VSS}
 T {bias line along the row} -680 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -200 0 0 {name=MMC l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=7.6p as=9.1p pd=43.04u ps=53.64u}
+C {lab_pin.sym} -880 -230 0 1 {name=lmmcs lab=MT}
+C {lab_pin.sym} -920 -200 0 0 {name=lmmcg lab=IREF}
+C {lab_pin.sym} -880 -170 0 1 {name=lmmcd lab=GATE}
+C {lab_pin.sym} -880 -200 0 1 {name=lmmcb lab=VDD}
+T {cascode of the master, four unit cascodes: master and units see one drain voltage} -860 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -700 -200 0 0 {name=RCAS w=1e-6 l=14.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -700 -230 0 1 {name=lrcasp lab=GATE}
+C {lab_pin.sym} -700 -170 0 1 {name=lrcasm lab=IREF}
+T {3.77k at tt: 0.15 v at 40 ua, which the units keep above their cascodes} -680 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -520 -200 0 0 {name=CIREF model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -520 -230 0 1 {name=lcirefa lab=IREF}
+C {lab_pin.sym} -520 -170 0 1 {name=lcirefb lab=VSS}
+T {cascode gate line along the switch row} -500 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -900 0 0 0 {name=CVI model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -900 -30 0 1 {name=lcvia lab=VI}
 C {lab_pin.sym} -900 30 0 1 {name=lcvib lab=VSS}
@@ -63,26 +79,37 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MU0 l=10u w=50u ng=4 m=1 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=9.5p as=13.25p pd=51.52u ps=77.12u}
 C {lab_pin.sym} 20 -430 0 1 {name=lmu0s lab=VDD}
-C {lab_pin.sym} -20 -400 0 0 {name=lmu0g lab=IREF}
+C {lab_pin.sym} -20 -400 0 0 {name=lmu0g lab=GATE}
 C {lab_pin.sym} 20 -370 0 1 {name=lmu0d lab=DRAIN0}
 C {lab_pin.sym} 20 -400 0 1 {name=lmu0b lab=VDD}
 T {500 um2: sigma 0.03 %; w/l=5 keeps vsd knee near 0.3 v} 40 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 -400 0 0 {name=CD0 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 -400 0 0 {name=CD0 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 400 -430 0 1 {name=lcd0a lab=DRAIN0}
 C {lab_pin.sym} 400 -370 0 1 {name=lcd0b lab=VSS}
-T {drain wire to the pair} 420 -360 0 0 0.2 0.2 {}
+T {drain wire from both rows to the cascode} 420 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MC0 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.9p as=3.4p pd=10.76u ps=21.36u}
+C {lab_pin.sym} 420 -230 0 1 {name=lmc0s lab=DRAIN0}
+C {lab_pin.sym} 380 -200 0 0 {name=lmc0g lab=IREF}
+C {lab_pin.sym} 420 -170 0 1 {name=lmc0d lab=SW0}
+C {lab_pin.sym} 420 -200 0 1 {name=lmc0b lab=VDD}
+T {cascode against the pair: only this short node swings} 440 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 -200 0 0 {name=CSW0 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 520 -230 0 1 {name=lcsw0a lab=SW0}
+C {lab_pin.sym} 520 -170 0 1 {name=lcsw0b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MS0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 20 -230 0 1 {name=lms0s lab=DRAIN0}
+C {lab_pin.sym} 20 -230 0 1 {name=lms0s lab=SW0}
 C {lab_pin.sym} -20 -200 0 0 {name=lms0g lab=SELB0}
 C {lab_pin.sym} 20 -170 0 1 {name=lms0d lab=VI}
 C {lab_pin.sym} 20 -200 0 1 {name=lms0b lab=VDD}
-T {w=6u: triode at vi 0.55 v, so switch vt mismatch does not move the drain} 40 -280 0 0 0.2 0.2 {}
+T {w=6u; its vt mismatch moves only the short node under the cascode} 40 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MD0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 220 -230 0 1 {name=lmd0s lab=DRAIN0}
+C {lab_pin.sym} 220 -230 0 1 {name=lmd0s lab=SW0}
 C {lab_pin.sym} 180 -200 0 0 {name=lmd0g lab=SEL0}
 C {lab_pin.sym} 220 -170 0 1 {name=lmd0d lab=DUMP0}
 C {lab_pin.sym} 220 -200 0 1 {name=lmd0b lab=VDD}
@@ -141,26 +168,36 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MU1 l=10u w=50u ng=4 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=9.5p as=13.25p pd=51.52u ps=77.12u}
 C {lab_pin.sym} 620 -430 0 1 {name=lmu1s lab=VDD}
-C {lab_pin.sym} 580 -400 0 0 {name=lmu1g lab=IREF}
+C {lab_pin.sym} 580 -400 0 0 {name=lmu1g lab=GATE}
 C {lab_pin.sym} 620 -370 0 1 {name=lmu1d lab=DRAIN1}
 C {lab_pin.sym} 620 -400 0 1 {name=lmu1b lab=VDD}
 T {500 um2 for matching, as unit 0} 640 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 -400 0 0 {name=CD1 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 -400 0 0 {name=CD1 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 1000 -430 0 1 {name=lcd1a lab=DRAIN1}
 C {lab_pin.sym} 1000 -370 0 1 {name=lcd1b lab=VSS}
-T {drain wire to the pair} 1020 -360 0 0 0.2 0.2 {}
+T {drain wire from both rows to the cascode} 1020 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MC1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.9p as=3.4p pd=10.76u ps=21.36u}
+C {lab_pin.sym} 1020 -230 0 1 {name=lmc1s lab=DRAIN1}
+C {lab_pin.sym} 980 -200 0 0 {name=lmc1g lab=IREF}
+C {lab_pin.sym} 1020 -170 0 1 {name=lmc1d lab=SW1}
+C {lab_pin.sym} 1020 -200 0 1 {name=lmc1b lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 1120 -200 0 0 {name=CSW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1120 -230 0 1 {name=lcsw1a lab=SW1}
+C {lab_pin.sym} 1120 -170 0 1 {name=lcsw1b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MS1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 620 -230 0 1 {name=lms1s lab=DRAIN1}
+C {lab_pin.sym} 620 -230 0 1 {name=lms1s lab=SW1}
 C {lab_pin.sym} 580 -200 0 0 {name=lms1g lab=SELB1}
 C {lab_pin.sym} 620 -170 0 1 {name=lms1d lab=VI}
 C {lab_pin.sym} 620 -200 0 1 {name=lms1b lab=VDD}
-T {w=6u: triode at vi 0.55 v, so switch vt mismatch does not move the drain} 640 -280 0 0 0.2 0.2 {}
+T {w=6u; its vt mismatch moves only the short node under the cascode} 640 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MD1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 820 -230 0 1 {name=lmd1s lab=DRAIN1}
+C {lab_pin.sym} 820 -230 0 1 {name=lmd1s lab=SW1}
 C {lab_pin.sym} 780 -200 0 0 {name=lmd1g lab=SEL1}
 C {lab_pin.sym} 820 -170 0 1 {name=lmd1d lab=DUMP1}
 C {lab_pin.sym} 820 -200 0 1 {name=lmd1b lab=VDD}
@@ -219,26 +256,36 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MU2 l=10u w=50u ng=4 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=9.5p as=13.25p pd=51.52u ps=77.12u}
 C {lab_pin.sym} 1220 -430 0 1 {name=lmu2s lab=VDD}
-C {lab_pin.sym} 1180 -400 0 0 {name=lmu2g lab=IREF}
+C {lab_pin.sym} 1180 -400 0 0 {name=lmu2g lab=GATE}
 C {lab_pin.sym} 1220 -370 0 1 {name=lmu2d lab=DRAIN2}
 C {lab_pin.sym} 1220 -400 0 1 {name=lmu2b lab=VDD}
 T {500 um2 for matching, as unit 0} 1240 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 -400 0 0 {name=CD2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 -400 0 0 {name=CD2 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 1600 -430 0 1 {name=lcd2a lab=DRAIN2}
 C {lab_pin.sym} 1600 -370 0 1 {name=lcd2b lab=VSS}
-T {drain wire to the pair} 1620 -360 0 0 0.2 0.2 {}
+T {drain wire from both rows to the cascode} 1620 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MC2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.9p as=3.4p pd=10.76u ps=21.36u}
+C {lab_pin.sym} 1620 -230 0 1 {name=lmc2s lab=DRAIN2}
+C {lab_pin.sym} 1580 -200 0 0 {name=lmc2g lab=IREF}
+C {lab_pin.sym} 1620 -170 0 1 {name=lmc2d lab=SW2}
+C {lab_pin.sym} 1620 -200 0 1 {name=lmc2b lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 1720 -200 0 0 {name=CSW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1720 -230 0 1 {name=lcsw2a lab=SW2}
+C {lab_pin.sym} 1720 -170 0 1 {name=lcsw2b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MS2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 1220 -230 0 1 {name=lms2s lab=DRAIN2}
+C {lab_pin.sym} 1220 -230 0 1 {name=lms2s lab=SW2}
 C {lab_pin.sym} 1180 -200 0 0 {name=lms2g lab=SELB2}
 C {lab_pin.sym} 1220 -170 0 1 {name=lms2d lab=VI}
 C {lab_pin.sym} 1220 -200 0 1 {name=lms2b lab=VDD}
-T {w=6u: triode at vi 0.55 v, so switch vt mismatch does not move the drain} 1240 -280 0 0 0.2 0.2 {}
+T {w=6u; its vt mismatch moves only the short node under the cascode} 1240 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MD2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 1420 -230 0 1 {name=lmd2s lab=DRAIN2}
+C {lab_pin.sym} 1420 -230 0 1 {name=lmd2s lab=SW2}
 C {lab_pin.sym} 1380 -200 0 0 {name=lmd2g lab=SEL2}
 C {lab_pin.sym} 1420 -170 0 1 {name=lmd2d lab=DUMP2}
 C {lab_pin.sym} 1420 -200 0 1 {name=lmd2b lab=VDD}
@@ -297,26 +344,36 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MU3 l=10u w=50u ng=4 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=9.5p as=13.25p pd=51.52u ps=77.12u}
 C {lab_pin.sym} 1820 -430 0 1 {name=lmu3s lab=VDD}
-C {lab_pin.sym} 1780 -400 0 0 {name=lmu3g lab=IREF}
+C {lab_pin.sym} 1780 -400 0 0 {name=lmu3g lab=GATE}
 C {lab_pin.sym} 1820 -370 0 1 {name=lmu3d lab=DRAIN3}
 C {lab_pin.sym} 1820 -400 0 1 {name=lmu3b lab=VDD}
 T {500 um2 for matching, as unit 0} 1840 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 -400 0 0 {name=CD3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2200 -400 0 0 {name=CD3 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 2200 -430 0 1 {name=lcd3a lab=DRAIN3}
 C {lab_pin.sym} 2200 -370 0 1 {name=lcd3b lab=VSS}
-T {drain wire to the pair} 2220 -360 0 0 0.2 0.2 {}
+T {drain wire from both rows to the cascode} 2220 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MC3 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.9p as=3.4p pd=10.76u ps=21.36u}
+C {lab_pin.sym} 2220 -230 0 1 {name=lmc3s lab=DRAIN3}
+C {lab_pin.sym} 2180 -200 0 0 {name=lmc3g lab=IREF}
+C {lab_pin.sym} 2220 -170 0 1 {name=lmc3d lab=SW3}
+C {lab_pin.sym} 2220 -200 0 1 {name=lmc3b lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 2320 -200 0 0 {name=CSW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2320 -230 0 1 {name=lcsw3a lab=SW3}
+C {lab_pin.sym} 2320 -170 0 1 {name=lcsw3b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MS3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 1820 -230 0 1 {name=lms3s lab=DRAIN3}
+C {lab_pin.sym} 1820 -230 0 1 {name=lms3s lab=SW3}
 C {lab_pin.sym} 1780 -200 0 0 {name=lms3g lab=SELB3}
 C {lab_pin.sym} 1820 -170 0 1 {name=lms3d lab=VI}
 C {lab_pin.sym} 1820 -200 0 1 {name=lms3b lab=VDD}
-T {w=6u: triode at vi 0.55 v, so switch vt mismatch does not move the drain} 1840 -280 0 0 0.2 0.2 {}
+T {w=6u; its vt mismatch moves only the short node under the cascode} 1840 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=MD3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 2020 -230 0 1 {name=lmd3s lab=DRAIN3}
+C {lab_pin.sym} 2020 -230 0 1 {name=lmd3s lab=SW3}
 C {lab_pin.sym} 1980 -200 0 0 {name=lmd3g lab=SEL3}
 C {lab_pin.sym} 2020 -170 0 1 {name=lmd3d lab=DUMP3}
 C {lab_pin.sym} 2020 -200 0 1 {name=lmd3b lab=VDD}
@@ -375,26 +432,36 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MU4 l=10u w=50u ng=4 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=9.5p as=13.25p pd=51.52u ps=77.12u}
 C {lab_pin.sym} 2420 -430 0 1 {name=lmu4s lab=VDD}
-C {lab_pin.sym} 2380 -400 0 0 {name=lmu4g lab=IREF}
+C {lab_pin.sym} 2380 -400 0 0 {name=lmu4g lab=GATE}
 C {lab_pin.sym} 2420 -370 0 1 {name=lmu4d lab=DRAIN4}
 C {lab_pin.sym} 2420 -400 0 1 {name=lmu4b lab=VDD}
 T {500 um2 for matching, as unit 0} 2440 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 -400 0 0 {name=CD4 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2800 -400 0 0 {name=CD4 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 2800 -430 0 1 {name=lcd4a lab=DRAIN4}
 C {lab_pin.sym} 2800 -370 0 1 {name=lcd4b lab=VSS}
-T {drain wire to the pair} 2820 -360 0 0 0.2 0.2 {}
+T {drain wire from both rows to the cascode} 2820 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=MC4 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.9p as=3.4p pd=10.76u ps=21.36u}
+C {lab_pin.sym} 2820 -230 0 1 {name=lmc4s lab=DRAIN4}
+C {lab_pin.sym} 2780 -200 0 0 {name=lmc4g lab=IREF}
+C {lab_pin.sym} 2820 -170 0 1 {name=lmc4d lab=SW4}
+C {lab_pin.sym} 2820 -200 0 1 {name=lmc4b lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 2920 -200 0 0 {name=CSW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2920 -230 0 1 {name=lcsw4a lab=SW4}
+C {lab_pin.sym} 2920 -170 0 1 {name=lcsw4b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=MS4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 2420 -230 0 1 {name=lms4s lab=DRAIN4}
+C {lab_pin.sym} 2420 -230 0 1 {name=lms4s lab=SW4}
 C {lab_pin.sym} 2380 -200 0 0 {name=lms4g lab=SELB4}
 C {lab_pin.sym} 2420 -170 0 1 {name=lms4d lab=VI}
 C {lab_pin.sym} 2420 -200 0 1 {name=lms4b lab=VDD}
-T {w=6u: triode at vi 0.55 v, so switch vt mismatch does not move the drain} 2440 -280 0 0 0.2 0.2 {}
+T {w=6u; its vt mismatch moves only the short node under the cascode} 2440 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -200 0 0 {name=MD4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 2620 -230 0 1 {name=lmd4s lab=DRAIN4}
+C {lab_pin.sym} 2620 -230 0 1 {name=lmd4s lab=SW4}
 C {lab_pin.sym} 2580 -200 0 0 {name=lmd4g lab=SEL4}
 C {lab_pin.sym} 2620 -170 0 1 {name=lmd4d lab=DUMP4}
 C {lab_pin.sym} 2620 -200 0 1 {name=lmd4b lab=VDD}
@@ -453,26 +520,36 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -400 0 0 {name=MU5 l=10u w=50u ng=4 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=9.5p as=13.25p pd=51.52u ps=77.12u}
 C {lab_pin.sym} 3020 -430 0 1 {name=lmu5s lab=VDD}
-C {lab_pin.sym} 2980 -400 0 0 {name=lmu5g lab=IREF}
+C {lab_pin.sym} 2980 -400 0 0 {name=lmu5g lab=GATE}
 C {lab_pin.sym} 3020 -370 0 1 {name=lmu5d lab=DRAIN5}
 C {lab_pin.sym} 3020 -400 0 1 {name=lmu5b lab=VDD}
 T {500 um2 for matching, as unit 0} 3040 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 -400 0 0 {name=CD5 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3400 -400 0 0 {name=CD5 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 3400 -430 0 1 {name=lcd5a lab=DRAIN5}
 C {lab_pin.sym} 3400 -370 0 1 {name=lcd5b lab=VSS}
-T {drain wire to the pair} 3420 -360 0 0 0.2 0.2 {}
+T {drain wire from both rows to the cascode} 3420 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -200 0 0 {name=MC5 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.9p as=3.4p pd=10.76u ps=21.36u}
+C {lab_pin.sym} 3420 -230 0 1 {name=lmc5s lab=DRAIN5}
+C {lab_pin.sym} 3380 -200 0 0 {name=lmc5g lab=IREF}
+C {lab_pin.sym} 3420 -170 0 1 {name=lmc5d lab=SW5}
+C {lab_pin.sym} 3420 -200 0 1 {name=lmc5b lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 3520 -200 0 0 {name=CSW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3520 -230 0 1 {name=lcsw5a lab=SW5}
+C {lab_pin.sym} 3520 -170 0 1 {name=lcsw5b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=MS5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 3020 -230 0 1 {name=lms5s lab=DRAIN5}
+C {lab_pin.sym} 3020 -230 0 1 {name=lms5s lab=SW5}
 C {lab_pin.sym} 2980 -200 0 0 {name=lms5g lab=SELB5}
 C {lab_pin.sym} 3020 -170 0 1 {name=lms5d lab=VI}
 C {lab_pin.sym} 3020 -200 0 1 {name=lms5b lab=VDD}
-T {w=6u: triode at vi 0.55 v, so switch vt mismatch does not move the drain} 3040 -280 0 0 0.2 0.2 {}
+T {w=6u; its vt mismatch moves only the short node under the cascode} 3040 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -200 0 0 {name=MD5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 3220 -230 0 1 {name=lmd5s lab=DRAIN5}
+C {lab_pin.sym} 3220 -230 0 1 {name=lmd5s lab=SW5}
 C {lab_pin.sym} 3180 -200 0 0 {name=lmd5g lab=SEL5}
 C {lab_pin.sym} 3220 -170 0 1 {name=lmd5d lab=DUMP5}
 C {lab_pin.sym} 3220 -200 0 1 {name=lmd5b lab=VDD}
@@ -531,26 +608,36 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -400 0 0 {name=MU6 l=10u w=50u ng=4 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=9.5p as=13.25p pd=51.52u ps=77.12u}
 C {lab_pin.sym} 3620 -430 0 1 {name=lmu6s lab=VDD}
-C {lab_pin.sym} 3580 -400 0 0 {name=lmu6g lab=IREF}
+C {lab_pin.sym} 3580 -400 0 0 {name=lmu6g lab=GATE}
 C {lab_pin.sym} 3620 -370 0 1 {name=lmu6d lab=DRAIN6}
 C {lab_pin.sym} 3620 -400 0 1 {name=lmu6b lab=VDD}
 T {500 um2 for matching, as unit 0} 3640 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4000 -400 0 0 {name=CD6 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4000 -400 0 0 {name=CD6 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 4000 -430 0 1 {name=lcd6a lab=DRAIN6}
 C {lab_pin.sym} 4000 -370 0 1 {name=lcd6b lab=VSS}
-T {drain wire to the pair} 4020 -360 0 0 0.2 0.2 {}
+T {drain wire from both rows to the cascode} 4020 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -200 0 0 {name=MC6 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.9p as=3.4p pd=10.76u ps=21.36u}
+C {lab_pin.sym} 4020 -230 0 1 {name=lmc6s lab=DRAIN6}
+C {lab_pin.sym} 3980 -200 0 0 {name=lmc6g lab=IREF}
+C {lab_pin.sym} 4020 -170 0 1 {name=lmc6d lab=SW6}
+C {lab_pin.sym} 4020 -200 0 1 {name=lmc6b lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 4120 -200 0 0 {name=CSW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4120 -230 0 1 {name=lcsw6a lab=SW6}
+C {lab_pin.sym} 4120 -170 0 1 {name=lcsw6b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -200 0 0 {name=MS6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 3620 -230 0 1 {name=lms6s lab=DRAIN6}
+C {lab_pin.sym} 3620 -230 0 1 {name=lms6s lab=SW6}
 C {lab_pin.sym} 3580 -200 0 0 {name=lms6g lab=SELB6}
 C {lab_pin.sym} 3620 -170 0 1 {name=lms6d lab=VI}
 C {lab_pin.sym} 3620 -200 0 1 {name=lms6b lab=VDD}
-T {w=6u: triode at vi 0.55 v, so switch vt mismatch does not move the drain} 3640 -280 0 0 0.2 0.2 {}
+T {w=6u; its vt mismatch moves only the short node under the cascode} 3640 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -200 0 0 {name=MD6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.04p as=2.04p pd=12.68u ps=12.68u}
-C {lab_pin.sym} 3820 -230 0 1 {name=lmd6s lab=DRAIN6}
+C {lab_pin.sym} 3820 -230 0 1 {name=lmd6s lab=SW6}
 C {lab_pin.sym} 3780 -200 0 0 {name=lmd6g lab=SEL6}
 C {lab_pin.sym} 3820 -170 0 1 {name=lmd6d lab=DUMP6}
 C {lab_pin.sym} 3820 -200 0 1 {name=lmd6b lab=VDD}

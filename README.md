@@ -2,9 +2,10 @@
 
 WOLTAM is a second-order time-mode delta-sigma ADC macro for IHP SG13G2. It runs from one 1.2 V supply that is
 shared with digital logic, converts a single-ended input of 0.45 to 0.85 V, and gives a 7-bit thermometer code
-(0 to 7) at 40 MHz for a 1 MHz band. The input drives an rppd resistor into a flipped voltage follower held at
-0.25 V. The follower's current is integrated on a MIM capacitor, read out as a time by a detector and a gated
-ring oscillator, and balanced each clock by a seven-unit feedback current array.
+(0 to 7) at 40 MHz for a 1 MHz band. Its rejection of supply noise has not been measured. The input drives an
+rppd resistor into a flipped voltage follower held at 0.25 V. The follower's current is integrated on a MIM
+capacitor, read out as a time by a detector and a gated ring oscillator, and balanced each clock by a
+seven-unit feedback current array with a cascode on each unit.
 
 ```
         IBIAS
@@ -21,41 +22,41 @@ VIN --[ vtoi: rppd, FVF ]--I_m--> V_i --[ idc: ramp, detector ]--crossed--> [ gr
 
 ## Results
 
-The table gives the state of each row, one corner a column (tt / ss_cold / ff_hot). Every figure comes from
-the clean-clone CI run of commit 2c33e2a (its converter benches are those of this state) and agrees with the
-work-tree `signoff run` of the state before it, in which the four drawn cells (woltam_bias, woltam_vtoi, woltam_idc,
-woltam_fbarray) are simulated extracted (C only) in every bench and the other blocks from their schematics
-with estimated wire loads, except where a row names a `signoff sim` run made while this state was built. The
-gro rows (K, steps, reference charge) come from that work-tree run, since the gro bench ran past its time limit
-in the CI run (see Simulation cost); the work-tree run ended in SIGNOFF OPEN, with every failed row on the
-pending list. Rows that are not met stand in
-`signoff/pending`, which CI prints.
+The table gives the state of each row, one corner a column (tt / ss_cold / ff_hot). The four drawn cells
+(woltam_bias, woltam_vtoi, woltam_idc, woltam_fbarray) are simulated extracted (C only) in every bench, and the
+other blocks from their schematics with estimated wire loads. The rows of the conv, fbarray, unitcharge,
+noise and timing benches, which hold the redrawn feedback array, come from `signoff sim` runs of this state.
+The other rows come from the clean-clone CI run of commit 2c33e2a, whose circuits for those benches are those of
+this state, except the gro rows (K, steps, reference charge), which come from the work-tree run before it,
+since the gro bench ran past its time limit in that CI run, and the test-mode rows, which were run before the
+array's cascodes. Rows that are not met stand in `signoff/pending`, which CI prints.
 
 | Figure | Specification or row | Result | Bench, netlist |
 |---|---|---|---|
-| DC code error at 0.55 / 0.65 / 0.75 V | 5 % FS at tt | 2.74 / 2.82 / 2.15 % FS | conv, extracted core |
-| DC code error, untrimmed | 25 % FS | ss_cold 0.80 / 1.22 / 3.64, ff_hot 20.6 / 25.9 / 29.1 % FS (pending) | conv, extracted core |
-| Code error at 0.45 / 0.85 V from reset | 25 % FS | tt 2.56 / 0.94, ss_cold 2.65 / 6.36, ff_hot 14.6 / 31.0 % FS (pending) | conv, extracted core |
-| V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | tt 3.4 / 0.8, ss_cold 4.0 / 55.6 (pending), ff_hot 14.1 / 9.5 mV | conv, extracted core |
-| Supply power at 0.65 V | 0.5 mW at tt | 491 uW (VDD alone, which carries IBIAS) | conv, extracted core |
+| DC code error at 0.55 / 0.65 / 0.75 V | 5 % FS at tt | 0.20 / 0.31 / 0.49 % FS | conv, extracted core |
+| DC code error, untrimmed | 25 % FS | ss_cold 0.60 / 1.45 / 3.69, ff_hot 5.30 / 8.46 / 11.41 % FS | conv, extracted core |
+| Code error at 0.45 / 0.85 V from reset | 25 % FS | tt 0.11 / 0.20, ss_cold 2.36 / 6.00, ff_hot 2.26 / 13.87 % FS | conv, extracted core |
+| V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | tt 24.2 / 6.3, ss_cold 2.0 / 58.2 (pending), ff_hot 18.9 / 21.9 mV | conv, extracted core |
+| Supply power at 0.65 V | 0.5 mW at tt | 487 uW (VDD alone, which carries IBIAS) | conv, extracted core |
 | Late feedback bits | none | none in the 15 conv runs | conv, extracted core |
 | Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | no rise at tt or ss_cold (4 at every level, all in the first 16 clocks), 4 / 4 / 4 / 5 / 35 at ff_hot: test mode does not count on the drawn detector (pending) | testmode, extracted core |
 | Test-mode slope ratio to tt | 0.75 to 1.25 | no slope at tt (pending) | testmode, extracted core |
 | VTC INL | 0.3 % FS | 0.0101 / 0.0066 / 0.0088 % FS | vtc, extracted core |
-| Feedback array INL, worst of 20 samples | 0.3 % FS | 0.221 % FS (ss_cold 0.319, ff_hot 0.678 in `signoff sim` runs with the corner forced, before the WIN driver changed) | fbarray, tt, 20 fixed seeds, extracted array |
+| Feedback array INL, worst of 20 samples | 0.3 % FS at every corner | 0.151 / 0.136 / 0.178 % FS (unit sigma, RMS of the samples: 0.094 / 0.128 / 0.095 %) | fbarray, 20 fixed seeds at each corner, extracted array |
 | FVF phase margin | 45 deg | 80.4 / 81.0 / 79.7 deg | fvf, extracted core |
 | Output cascode phase margin, both ends of the V_i swing | 45 deg | 59.4 / 59.3 / 59.8 deg | cascode, extracted core |
 | Oscillator reference at the first measured clock | 1 % | 0.020 / 0.036 / 0.086 % | startup, schematic |
 | Oscillator K, steps in one P2 window | 6.8 to 8.2 (project row) | 7.45 / 5.75 / 7.55 (pending) | gro, schematic |
 | Most steps in one clock | | 6.7 / 4.9 / 6.9 | gro, schematic |
 | Reference charge against C_ref x VDD | 0.99 to 1.01 (project row) | 0.999 / 0.990 / 1.005 | gro, schematic |
-| Window delay t_f, margin from the last fb bit | 2.0 ns, 0.2 ns (project rows) | 1.413 / 1.973 / 1.125 ns, 0.480 / 0.476 / 0.468 ns | timing, extracted array |
-| Unit charge change, V_i 0.45 to 0.65 V | 0.1 % (project row) | 10.9 / 5.0 / 16.4 % (pending) | unitcharge, extracted array |
-| Input-referred noise of V-to-I, bias and array, 1 MHz | 100 uV rms (project row) | 138.6 uV rms at tt, an estimate from `.noise` (pending) | noise, extracted core |
+| Window delay t_f, margin from the last fb bit | 2.0 ns, 0.2 ns (project rows) | 1.412 / 1.971 / 1.124 ns, 0.475 / 0.469 / 0.464 ns | timing, extracted array |
+| Unit charge change, V_i 0.45 to 0.65 V | 0.1 % (project row) | 2.21 / 1.17 / 3.09 % (pending; 10.9 / 5.0 / 16.4 % before the unit cascodes) | unitcharge, extracted array |
+| Input-referred noise of V-to-I, bias and array, 1 MHz | 100 uV rms (project row) | 137.3 uV rms at tt, an estimate from `.noise` (pending) | noise, extracted core |
 | Least V_DS - V_dsat of M1, M2, MM, MC | 30 mV (project row) | 61 / 79 / 34 mV | headroom, schematic |
 | V-to-I charge at 0.65 V, 10 mismatch samples | 4.2 % FS (project row) | -1.80 to +0.30 % FS | offset, tt, extracted core |
 | V_X | 0.25 V +-25 mV | 0.254 / 0.225 / 0.269 V (`signoff sim` runs of vtc on the extracted core) | vtc, extracted core |
-| SNDR, SFDR | 48 dB, 50 dB | not built (pending) | model |
+| SNDR | 48 dB | not built (pending) | model |
+| SFDR | 50 dB | not built in the model (pending); the transistors fail it: `make sine` at tt, extracted core, reads h2 at -41.9 dBc (run before the unit cascodes) | model |
 | Model agreement | 1 % FS | not built (pending) | model and transistors |
 
 The mean code is charge corrected: the unit step q_u is the slope of V_i's change over a clock (read at the end
@@ -65,8 +66,9 @@ over the 16 measured clocks. conv prints q_u, the correction and V_i at both end
 ### Supply current by block
 
 The supply current of each block at tt and 0.65 V, averaged over the 16 measured clocks, comes from one run of
-the conv deck with a 0 V source in each block's supply (extracted core, outside CI). That run read
-490.9 uW, and the bench's own clock buffer draws the rest.
+the conv deck with a 0 V source in each block's supply (extracted core, outside CI), made on the state before
+the array's cascodes, which add no current branch. That run read 490.9 uW, and the bench's own clock buffer
+draws the rest.
 
 | Block | Current | Share |
 |---|---|---|
@@ -81,8 +83,8 @@ the conv deck with a 0 V source in each block's supply (extracted core, outside 
 | woltam_thermo | 4.3 uA | 1 % |
 | total | 407.6 uA, 489.1 uW | |
 
-Supply power is 9 uW under the specification's 0.5 mW, so the repairs still open on the drawn array and
-detector must return current from elsewhere. The largest users are the reference pump and the array's master,
+Supply power reads 487 uW at tt and 0.65 V on this state (`signoff sim` of conv), 13 uW under the
+specification's 0.5 mW, so the repair still open on the drawn detector must return current from elsewhere. The largest users are the reference pump and the array's master,
 which runs at 40 uA so that the units' gate line settles within the start.
 
 ### Drawn core
@@ -96,23 +98,24 @@ its own configuration of kind analog (`signoff/woltam_CELL.toml`), with one row 
 | woltam_bias | 161.9 x 139.9 um | 22,651 um2 | 1,244 fF | mirror rows symmetric about their middle, the NMOS mirror folded into two identical rows, dummies at the ends |
 | woltam_vtoi | 140.9 x 102.3 um | 14,418 um2 | 663 fF | M2 and MM as M2 MM MM M2 between dummies, R_in with dummy bars, MLS in its own well |
 | woltam_idc | 200.9 x 124.3 um | 24,972 um2 | 671 fF | C1 to C6 in one row, MR0 between MR1 to MR4, the detector in two short rows of its own, PREB kept from DI |
-| woltam_fbarray | 308.3 x 166.5 um | 51,341 um2 | 2,234 fF | master and seven units in two mirrored rows on one centroid, dummies at both ends, unit drains of equal length between VSS shields, logic columns of 18.0 um (30 track pitches) with each unit's dump PMOS |
+| woltam_fbarray | 309.5 x 149.3 um | 46,218 um2 | 2,382 fF | master and seven units in two mirrored rows on one centroid, dummies at both ends, unit drains of equal length between VSS shields; each unit's cascode, switch pair and dump PMOS in a row of their own turned upside down, in logic columns of 18.0 um (30 track pitches) |
 
 The converter's configuration (`signoff/woltam.toml`) gives the four cells their layout keys, so every bench
-simulates them extracted. Two schematic changes made that work: the detector's first node DET is reset from
-the rising clock edge until the window closes, which stopped the extracted loop's cycling, and each feedback
-unit dumps into a PMOS of its own, so that no dump level follows the code; the array's logic columns are a
-whole number of track pitches wide, so every unit's SEL and SELB spines sit alike about its drain. Three
-things still fail on the drawn core (see the design notes and `signoff/pending`): test mode does not count,
-since the detector's first node DET, with its drawn wiring, rises too slowly in P2 when DI is coupled to V_i
-through C8; the drains' 100 fF lowers the unit charge at ff_hot, where dc_code reads up to 29.1 % FS; and the
-unit charge moves 5 to 16 % with V_i.
+simulates them extracted. Three schematic changes made that work. The detector's first node DET is reset from
+the rising clock edge until the window closes, which stopped the extracted loop's cycling. Each feedback unit
+dumps into a PMOS of its own, so that no dump level follows the code. Each unit has a PMOS cascode against its
+switch pair, and the master a cascode of its own with RCAS setting the cascode gates, so the drawn drain of
+about 100 fF stays still and only the cascode's drain of about 10 fF swings at the window edges. The switch
+pairs sit in a row turned upside down, so that SEL and SELB reach them from below and never pass the drains.
+Test mode still fails on the drawn core (see the design notes and `signoff/pending`): the detector's first node
+DET, with its drawn wiring, rises too slowly in P2 when DI is coupled to V_i through C8.
 
-Two faults are planted in copies of the project by `signoff run`. The layout fault
-(`tests/faults/layout_column_pitch.patch`, columns off the track pitch) must make array_inl fail on the
-extracted array. The circuit fault (`tests/faults/gro_master_cap_width.patch`) enters the second holding
-capacitor of the oscillator reference's master 100 um wide in place of 10 um, so the reference settles late
-and reference_startup must fail (1.56 / 1.26 / 2.26 % against 1 %, `signoff sim` of startup at each corner).
+Planted faults are run in copies of the project by `signoff run`. The layout fault
+(`tests/faults/layout_dummy_gate.patch`, in the array's own configuration) ties the left dummy's gate to the
+unit gate line, which LVS must find. The circuit fault (`tests/faults/gro_master_cap_width.patch`) enters the
+second holding capacitor of the oscillator reference's master 100 um wide in place of 10 um, so the reference
+settles late and reference_startup must fail (1.56 / 1.26 / 2.26 % against 1 %, `signoff sim` of startup at
+each corner).
 
 ![drawn core](doc/woltam_core.png)
 
@@ -141,7 +144,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Simulation cost
 
-The whole converter has 1,234 PSP devices with the core extracted, 802 of them in standard cells. CI runs the
+The whole converter has 1,256 PSP devices with the core extracted, 802 of them in standard cells. CI runs the
 stock ngspice 45 build, one thread a run, with gear integration and reltol 1e-4. A clock costs as much in
 reset as converting, since the window line, the clock tree, the sampler's flip-flops and the reference pump
 switch at every edge; the clock generator alone sets 524 of the converter's 680 to 720 time points a clock.
@@ -173,7 +176,10 @@ measured run times, since the test-mode levels then queue behind each other. The
 clock itself, three quarters of whose time points come from the window line, or a test-mode start and
 tolerance whose shift is within one count. Every figure of the rows is taken at reltol 1e-4. The fbarray
 bench takes 20 ps as its largest step in place of 5 ps, which moved its INL by 0.008 % FS and cut its time
-about four times.
+about four times; 50 ps moved single samples by up to 0.046 % FS and was not taken. The array INL row now runs
+its 20 samples at each of the three corners, 40 runs more, while the planted fault on the array's column
+pitch was retired with the drawing it tested, which takes its 20 array runs out of CI (design notes, feedback
+array at every corner).
 
 `make sim` on a clean clone of commit 2c33e2a, with an empty HOME and the machine otherwise idle, took 886 s
 of wall time and 2,615 CPU-s and printed the tt DC figures of the table (2.74 / 2.82 / 2.15 % FS, 490.9 uW at
