@@ -959,4 +959,6 @@ Cost of the array's samples
    keeps 20 ps. The ``unitcharge`` bench at 20 ps in place of 5 ps took 76 against 272 CPU-s at tt, but
    moved q_u_change_pct by -0.005 / -0.017 / +0.004 % at tt / ss_cold / ff_hot, over a tenth of its row's
    0.1 %, so it keeps 5 ps too. The retired layout fault takes its 20 array runs out of CI, so the row's
-   samples add about 1,800 CPU-s to CI, and the cascodes add 22 devices to the converter's 1,234.
+   samples add about 1,800 CPU-s to CI, and the cascodes add 22 devices to the converter's 1,234. The
+   clean-clone CI run of commit b54064e then took 7,800 s and 60,064 CPU-s, 600 s over CI's 7,200 s; the
+   five test-mode levels at ss_cold, which share the cores with every other run, ended last.

@@ -22,14 +22,11 @@ VIN --[ vtoi: rppd, FVF ]--I_m--> V_i --[ idc: ramp, detector ]--crossed--> [ gr
 
 ## Results
 
-The table gives the state of each row, one corner a column (tt / ss_cold / ff_hot). The four drawn cells
-(woltam_bias, woltam_vtoi, woltam_idc, woltam_fbarray) are simulated extracted (C only) in every bench, and the
-other blocks from their schematics with estimated wire loads. The rows of the conv, fbarray, unitcharge,
-noise and timing benches, which hold the redrawn feedback array, come from `signoff sim` runs of this state.
-The other rows come from the clean-clone CI run of commit 2c33e2a, whose circuits for those benches are those of
-this state, except the gro rows (K, steps, reference charge), which come from the work-tree run before it,
-since the gro bench ran past its time limit in that CI run, and the test-mode rows, which were run before the
-array's cascodes. Rows that are not met stand in `signoff/pending`, which CI prints.
+The table gives the state of each row, one corner a column (tt / ss_cold / ff_hot). Every figure comes from
+the clean-clone CI run of commit b54064e, in which the four drawn cells (woltam_bias, woltam_vtoi, woltam_idc,
+woltam_fbarray) are simulated extracted (C only) in every bench and the other blocks from their schematics
+with estimated wire loads, except where a row names another run. The `signoff sim` runs made while this state
+was built read the same figures. Rows that are not met stand in `signoff/pending`, which CI prints.
 
 | Figure | Specification or row | Result | Bench, netlist |
 |---|---|---|---|
@@ -39,7 +36,7 @@ array's cascodes. Rows that are not met stand in `signoff/pending`, which CI pri
 | V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | tt 24.2 / 6.3, ss_cold 2.0 / 58.2 (pending), ff_hot 18.9 / 21.9 mV | conv, extracted core |
 | Supply power at 0.65 V | 0.5 mW at tt | 487 uW (VDD alone, which carries IBIAS) | conv, extracted core |
 | Late feedback bits | none | none in the 15 conv runs | conv, extracted core |
-| Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | no rise at tt or ss_cold (4 at every level, all in the first 16 clocks), 4 / 4 / 4 / 5 / 35 at ff_hot: test mode does not count on the drawn detector (pending) | testmode, extracted core |
+| Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | no rise: 4 at every level at all three corners, so test mode does not count on the drawn detector (pending) | testmode, extracted core |
 | Test-mode slope ratio to tt | 0.75 to 1.25 | no slope at tt (pending) | testmode, extracted core |
 | VTC INL | 0.3 % FS | 0.0101 / 0.0066 / 0.0088 % FS | vtc, extracted core |
 | Feedback array INL, worst of 20 samples | 0.3 % FS at every corner | 0.151 / 0.136 / 0.178 % FS (unit sigma, RMS of the samples: 0.094 / 0.128 / 0.095 %) | fbarray, 20 fixed seeds at each corner, extracted array |
@@ -151,21 +148,20 @@ switch at every edge; the clock generator alone sets 524 of the converter's 680 
 
 | Bench, one level | Start | Clocks | CPU a run, 8 runs on 8 cores | CPU a clock | Start's share | Wall a run in CI |
 |---|---|---|---|---|---|---|
-| conv | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 845 / 1,297 / 828 CPU-s | about 19-21 / 28-32 / 16-22 CPU-s | 52 / 49 / 44 % (stopped clock and reset) | 847 to 2,235 / 2,192 to 2,334 / 948 to 2,273 s |
-| testmode | clock stopped 0.4 us, 20 clocks in reset | 84 | not timed on the extracted core; 1,375 to 1,414 CPU-s at tt on the schematic core | about 15 CPU-s at tt, schematic core | 24 % at tt, schematic core | 4,309 to 4,399 / 5,653 to 5,747 / 4,187 to 4,389 s |
+| conv | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 845 / 1,297 / 828 CPU-s | about 19-21 / 28-32 / 16-22 CPU-s | 52 / 49 / 44 % (stopped clock and reset) | 45 to 47 / 58 to 77 / 42 to 49 min |
+| testmode | clock stopped 0.4 us, 20 clocks in reset | 84 | not timed on the extracted core; 1,375 to 1,414 CPU-s at tt on the schematic core | about 15 CPU-s at tt, schematic core | 24 % at tt, schematic core | about 103 / 127 / 100 min |
 
 The CPU figures come from runs of the CI decks outside CI with ``stop`` and ``rusage`` added (tt / ss_cold /
-ff_hot, conv at 0.65 V on the extracted core, `/usr/bin/time`), the wall figures from ngspice's analysis time
-in the clean-clone run of commit 2c33e2a, where up to twenty simulations shared eight cores. That run took
-7,410 s of wall time and 54,499 CPU-s (15.1 hours, as `.ci/run` printed them) and ended in SIGNOFF FAIL after
-the converter's configuration: the gro bench at tt ran past its 30-minute limit while it shared the cores
-with the test-mode levels, and the sine record and two trial runs shared the machine for its first 40
-minutes. The gro rows gave no figure in it; every other row gave the figures of the table above, level
-for level. The five cell
-configurations, run afterwards on the same build, each gave SIGNOFF PASS in 14 to 25 s. gro now has a
-90-minute limit and testmode 150, and signoff runs twelve jobs, so that the test-mode levels, the longest
-chain (95 minutes at ss_cold), start with the first conv runs instead of 18 minutes later; that setting has
-not been through a whole CI run yet.
+ff_hot, conv at 0.65 V on the extracted core, `/usr/bin/time`), made before the array's cascodes, which add 22
+devices. The wall figures come from the run folders of the clean-clone `.ci/run` of commit b54064e, with an
+empty HOME and the machine otherwise idle. That run ended with exit 0 (SIGNOFF OPEN for the converter, every
+failed row on the pending list, and SIGNOFF PASS for the five cell configurations) after 7,800 s of wall time
+and 60,064 CPU-s (16.7 hours, as `.ci/run` printed them), which is 600 s over CI's limit of 7,200 s. The
+array INL row's 60 samples ran in the first 14 minutes, the conv runs at the ends of full scale and gro were
+dispatched when the first conv runs had freed a job, and the five test-mode levels at ss_cold, which share the
+cores with everything else from the start, ended last, after 128 minutes. At 7.7 cores busy on average the run
+is bound by its CPU time, so it needs about 5,000 CPU-s less to fit with margin; no lever that does so has been
+measured yet. The landing before, at commit d68e442, took 6,962 s.
 
 The whole run stays far over the 3 CPU-hours aimed for. The test-mode window alone is 15 levels of 64
 clocks, about 21,000 CPU-s at the present cost of a clock. Three levers were measured and none was adopted
@@ -181,8 +177,8 @@ its 20 samples at each of the three corners, 40 runs more, while the planted fau
 pitch was retired with the drawing it tested, which takes its 20 array runs out of CI (design notes, feedback
 array at every corner).
 
-`make sim` on a clean clone of commit 2c33e2a, with an empty HOME and the machine otherwise idle, took 886 s
-of wall time and 2,615 CPU-s and printed the tt DC figures of the table (2.74 / 2.82 / 2.15 % FS, 490.9 uW at
+`make sim` on a clean clone of commit b54064e, with an empty HOME and the machine otherwise idle, took 974 s
+of wall time and 2,850 CPU-s and printed the tt DC figures of the table (0.20 / 0.31 / 0.49 % FS, 486.9 uW at
 0.65 V).
 
 ## Layout of the repository
