@@ -382,7 +382,7 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}} {share
             set slots [dict create]
             foreach key [lsort -command [list compare_order $order] [dict keys $tracks [list $channel $half *]]] {
                 set net [lindex $key 2]
-                set class [lsearch -exact -index 0 [lmap list $shared {expr {$net in $list}}] 1]
+                set class [lsearch -exact [lmap list $shared {expr {$net in $list}}] 1]
                 if {$class >= 0 && [dict exists $slots $class]} {
                     dict set track_y $key [dict get $slots $class]
                     continue
