@@ -936,6 +936,12 @@ Unit matching at ss_cold
    58.2 mV over the measured clocks at ss_cold and 0.85 V (full_scale_settled, pending). The window delay
    reads 1.412 / 1.971 / 1.124 ns with 0.475 / 0.469 / 0.464 ns from the last fb bit (``timing``).
 
+Unit gate line beside an fb port
+   In the first drawing with the cascodes, the new unit gate line GATE took its spine last, beside the FB6
+   port's spine, and coupled 10 fF to it (extracted array); a 1.2 V step on FB6 would move the 30 pF line by
+   about 0.4 mV, a code-dependent change of every unit's current. GATE and MT now come before the ports in the
+   track order, so their spines sit among the drains, IREF and VSS, and GATE couples to no fb bit.
+
 Crossings of the cascoded array
    The ``fbarray`` bench on the schematic array with its cascodes (``make crossings`` configuration, one run
    each, without mismatch) reads an INL of 0.037 / 0.029 / 0.024 / 0.035 % FS and a unit current of 9.96 /
