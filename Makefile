@@ -43,13 +43,13 @@ sim: netlists layout
 test: netlists
 	tclsh tests/all.tcl
 
-# the test-mode bench's five levels run on its own core and on spare cores that the three corners share
-# (benches/testmode.tcl); 12 starts every level at once
+# the test-mode bench runs one of its five levels on signoff's core and the others on spare tokens that the
+# three corners share, each only while fewer ngspice runs go on the machine than it has cores
+# (benches/testmode.tcl), so the tokens bound the test-mode runs and the idle cores decide
 TESTMODE_SPARE ?= 12
 
-# twelve jobs dispatch the test-mode runs, the longest chain, together with the first conv runs instead of
-# after them; with eight they waited about 18 minutes for a free job
-SIGNOFF_JOBS ?= 12
+# signoff's jobs, one ngspice run each: as many as the machine's cores, so that no more runs go at once
+SIGNOFF_JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 signoff: netlists layout
 	@for config in $(CONFIGS); do WOLTAM_SPARE_CORES=$(TESTMODE_SPARE) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done

@@ -2,6 +2,10 @@ woltam conv: dc step, charge-corrected mean code and supply power
 .include ../spice/woltam.spice
 .param vin=0.65
 
+* KLU in place of the default Sparse 1.3 solver: each figure within a tenth of its row's limit of what
+* Sparse gives, at about half the CPU at ss_cold (design notes, CI within its time)
+.option klu
+
 * supply ramp, bias current, source impedance
 vdd vdd 0 pwl(0 0 100n {vdd})
 ibias vdd ibias 10u

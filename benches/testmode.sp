@@ -1,6 +1,10 @@
 woltam testmode: open-loop count of one input level
 .param vin=0.65
 
+* KLU in place of the default Sparse 1.3 solver: the same counts as Sparse on the schematic core, at
+* about half the CPU at ss_cold (design notes, CI within its time)
+.option klu
+
 vdd vdd 0 pwl(0 0 100n {vdd})
 ibias vdd ibias 10u
 vsrc src 0 {vin}

@@ -51,6 +51,32 @@ proc testmode::figures {levels counts} {
     return [list $monotonic $slope]
 }
 
+# ngspice runs going on this machine now, signoff's own among them
+proc testmode::ngspice_runs {} {
+    set runs 0
+    foreach entry [glob -nocomplain -directory /proc {[0-9]*}] {
+        if {![catch {read_file [file join $entry comm]} name] && [string trim $name] eq "ngspice"} {
+            incr runs
+        }
+    }
+    return $runs
+}
+
+# the machine's cores: WOLTAM_CORES where it is set, else the processors that nproc counts, without the
+# OMP_NUM_THREADS of 1 that signoff gives its runs, which nproc would print in their place
+proc testmode::cores {} {
+    global env
+    if {[info exists env(WOLTAM_CORES)]} {
+        set cores $env(WOLTAM_CORES)
+    } elseif {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores]} {
+        error "nproc failed: $cores"
+    }
+    if {![string is integer -strict $cores] || $cores < 1} {
+        error "the machine's core count '$cores' is not a count"
+    }
+    return $cores
+}
+
 proc testmode::folder_of {work level} {
     return [file join $work [format level_%03d [expr {round($level * 1000)}]]]
 }
@@ -66,6 +92,25 @@ proc testmode::take_spare {pool count} {
     return ""
 }
 
+# the right to start a spare level, held by one driver on the machine at a time, or "" while another holds
+# it; a turn left by a driver that was stopped is taken back after ten seconds
+proc testmode::take_turn {} {
+    global env
+    set folder /tmp
+    if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {set folder $env(TMPDIR)}
+    set turn [file join $folder woltam_testmode_turn]
+    for {set try 0} {$try < 2} {incr try} {
+        if {![catch {close [open $turn {WRONLY CREAT EXCL}]}]} {
+            return $turn
+        }
+        if {[catch {file mtime $turn} made] || [clock seconds] - $made < 10} {
+            break
+        }
+        file delete $turn
+    }
+    return ""
+}
+
 proc testmode::main {} {
     global env
     variable levels
@@ -76,8 +121,18 @@ proc testmode::main {} {
     set lines [split [string trimright [read_file [file join $root benches testmode.sp]]] \n]
     set body [join [lrange $lines 1 end] \n]
 
-    # signoff gives this command one core, which always serves one level; WOLTAM_SPARE_CORES more are
-    # shared with the other corners' test-mode runs, so that no more simulations go at once than cores
+    # signoff gives this command one core, which always serves one level; a level more starts on one of
+    # WOLTAM_SPARE_CORES tokens, shared with the other corners' drivers, and only while fewer ngspice runs go
+    # on the machine than it has cores at two polls in a row, so that a core that signoff's next job is about
+    # to take is not taken; one driver at a time counts and starts (take_turn)
+    if {[catch {cores} cores]} {
+        puts stderr "testmode: $cores"
+        exit 1
+    }
+    if {[catch {read_file /proc/self/comm}]} {
+        puts stderr "testmode: /proc cannot be read, so the runs on the machine cannot be counted"
+        exit 1
+    }
     set spare 0
     if {[info exists env(WOLTAM_SPARE_CORES)]} {
         set spare $env(WOLTAM_SPARE_CORES)
@@ -108,6 +163,7 @@ proc testmode::main {} {
 
     # closing each pipe waits for its run, so that the run's CPU time counts in this process's children
     set running {}
+    set idle_polls 0
     while {[llength $waiting] > 0 || [llength $running] > 0} {
         set still {}
         foreach {level folder channel token} $running {
@@ -129,17 +185,30 @@ proc testmode::main {} {
         }
         set running $still
 
+        if {[ngspice_runs] < $cores} {incr idle_polls} else {set idle_polls 0}
         while {[llength $waiting] > 0} {
+            set turn ""
             if {"" ni [lmap {level folder channel token} $running {set token}]} {
                 set token ""
-            } elseif {[set token [take_spare $pool $spare]] eq ""} {
+            } elseif {$idle_polls < 2 || [set turn [take_turn]] eq ""} {
+                break
+            } elseif {[ngspice_runs] >= $cores || [set token [take_spare $pool $spare]] eq ""} {
+                file delete $turn
                 break
             }
             set waiting [lassign $waiting level folder]
+            set before [ngspice_runs]
             set script "cd '$folder' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status.part; mv status.part status"
             set channel [open |[list sh -c $script] r]
             fconfigure $channel -blocking 0
             lappend running $level $folder $channel $token
+            if {$turn ne ""} {
+                # the turn is held until the new run shows, so that the next driver counts it; another spare
+                # then waits for two more idle polls
+                for {set wait 0} {$wait < 20 && [ngspice_runs] <= $before} {incr wait} {after 100}
+                file delete $turn
+                set idle_polls 0
+            }
         }
         if {[llength $running] > 0} {after 2000}
     }

@@ -968,3 +968,54 @@ Cost of the array's samples
    samples add about 1,800 CPU-s to CI, and the cascodes add 22 devices to the converter's 1,234. The
    clean-clone CI run of commit b54064e then took 7,800 s and 60,064 CPU-s, 600 s over CI's 7,200 s; the
    five test-mode levels at ss_cold, which share the cores with every other run, ended last.
+
+
+CI within its time
+------------------
+
+The clean-clone CI run of commit b54064e took 7,800 s, 600 s over CI's limit, with up to 27 simulations on the
+machine's eight cores. The runs below were made outside CI; each names its deck and core.
+
+Runs beyond the cores
+   Copies of the conv deck of that CI run, cut to the stopped clock and 12 clocks (tt, 0.65 V, extracted core,
+   ``/usr/bin/time``), took 197 to 210 CPU-s each with eight copies on the eight cores and 236 to 241 CPU-s
+   with sixteen, on the same 28,130 Newton iterations: twice as many runs as cores cost 17 % more CPU for the
+   same work. The CI run spent about 60,000 CPU-s on 4.22 million whole-converter iterations, about a quarter
+   more an iteration than eight runs on eight cores, so signoff now runs as many jobs as cores and the
+   test-mode driver starts a level beyond its own job only on an idle core (README, Use).
+
+Sparse solver at ss_cold
+   A clock at ss_cold cost about half as much again as at tt on the same number of iterations. The cut conv
+   deck at ss_cold took 351 to 366 CPU-s with ngspice's default Sparse 1.3 solver and 185 to 192 CPU-s with
+   ``.option klu`` (29,336 against 29,270 iterations, four copies of each on the eight cores); at tt it took
+   237 to 241 against 211 to 233 CPU-s. So the extra cost at ss_cold was the solver's, not the devices'.
+   The conv bench with KLU (``signoff sim`` at all 15 points, extracted core) moved no figure by more than
+   0.00015 code in the mean, 0.0066 % FS in the code error, 0.034 mV in V_i's change, 0.27 uW in power and
+   no late fb bit, against the clean-clone CI run of b54064e on the same deck and extracted netlists; a tenth
+   of each row's limit is 0.5 % FS (dc_code_typical), 4 mV (full_scale_settled) and 50 uW (power). A conv run
+   then took 588 to 678 s with eight runs on the eight cores at every corner, about 14 to 16 CPU-s a clock,
+   against 845 / 1,297 / 828 CPU-s with Sparse before the cascodes (where a clock's time goes). KLU breaks
+   ``.noise``, so only the conv and testmode decks carry it.
+
+Solvers in test mode
+   The test-mode deck on the schematic core, where test mode counts, ran with Sparse and with KLU at all
+   fifteen points (``signoff sim --schematic``, this state, eight to eleven runs on the eight cores). KLU
+   counted 86 / 102 / 121 / 136 / 154 at tt, 42 / 54 / 65 / 78 / 90 at ss_cold and 106 / 128 / 142 / 161 /
+   180 at ff_hot. Sparse gave the same counts at fourteen points and 64 at ss_cold and 0.65 V, one count
+   fewer, within the one count allowed, and no run stopped. The slopes read 170 / 120 / 181 counts/V with
+   KLU, and every corner rises strictly. A level took 1,048 to 1,540 s of analysis time with KLU and
+   1,172 to 2,299 s with Sparse, the most at ss_cold. The extracted core's test-mode levels were not run
+   with KLU outside CI; they count 4 at every level with Sparse (testmode_monotonic in signoff/pending).
+
+Core count under signoff
+   The first test-mode driver that waited for idle cores never started a second level under ``signoff sim``:
+   signoff sets OMP_NUM_THREADS to 1 for its runs, and coreutils' ``nproc`` prints that in place of the
+   processors, so the driver saw a machine of one core that its own run kept busy. The driver and the
+   Makefile now call ``nproc`` with OMP_NUM_THREADS and OMP_THREAD_LIMIT removed, and a Tcl test checks that
+   the count does not follow OMP_NUM_THREADS.
+
+Turn of one run folder
+   Six drivers started from six ``signoff sim`` folders at once put eleven runs on the eight cores: the turn
+   that lets one driver count and start at a time was a file in the run folder, so each folder had its own.
+   The turn is now one file in TMPDIR (or /tmp) for the whole machine, taken back from a stopped driver after
+   ten seconds.

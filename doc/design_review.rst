@@ -271,9 +271,10 @@ that the project does not run. Its findings were each seen in a run or in the fi
      - Measured: a clock costs 19 to 21 CPU-s at tt with eight runs on eight cores (about 25 in CI), and the start
        takes about half of each conv run. Three levers were tried and none met its acceptance: a shorter conv
        start left V_i drifting 17 to 46 mV over the measured clocks and moved the code error by 0.65 % FS at
-       tt and 0.75 V; reltol 1e-3 in test mode counted 5 to 7 high and stopped one run; holding the runs to
-       the core count puts the test-mode levels on the schedule's critical path, past CI's limit. The whole
-       run stays over 3 CPU-h (see the README).
+       tt and 0.75 V; reltol 1e-3 in test mode counted 5 to 7 high and stopped one run. Two were adopted
+       later: KLU in the conv and testmode decks, which halves a clock's CPU at ss_cold, and one simulation
+       a core, since twice as many cost 17 % more CPU (design notes, CI within its time). The whole run
+       stays over 3 CPU-h (see the README).
      - CPU-s a clock and a run of every whole-converter bench in the README; ``.ci/run`` prints its CPU and
        wall time.
    * - X4
@@ -333,7 +334,7 @@ Budget review of the cost cut
      - A cost cut done at 4 CPU-h leaves no room for the model and logic inside one 3 CPU-h budget.
      - blocks the model and logic landing
      - One budget of 3 CPU-h for the whole run. Not reached: the test-mode window alone is 960 clocks, about
-       21,000 CPU-s at the present cost of a clock.
+       14,000 CPU-s at the present cost of a clock.
      - CI's printed wall and CPU time; the README's cost table.
    * - Y2
      - Test mode holds two thirds of the clocks, reltol 1e-3 is ruled out for conv, and twenty runs share
@@ -341,9 +342,9 @@ Budget review of the cost cut
      - the bar cannot be met by the levers first named
      - Each lever measured in order (design notes, cost on the drawn core): eight runs on eight cores cost 19
        to 21 CPU-s a clock at tt; reltol 1e-3 in test mode counted 5 to 7 high on the schematic core and
-       stopped one run; the test-mode start was not shortened. The test-mode driver can hold its levels to
-       spare cores shared by the three corners (``WOLTAM_SPARE_CORES``), but CI still starts every level at
-       once, since the strict setting would take it past 7,200 s.
+       stopped one run; the test-mode start was not shortened. signoff now runs as many jobs as cores and the
+       test-mode driver starts a level beyond its own job only on an idle core, and KLU in the conv and
+       testmode decks makes a clock at ss_cold cost about what it costs at tt.
      - CPU-s a clock of each whole-converter bench in the README.
    * - Y3
      - About 460 clocks of start in conv read no figure.
@@ -362,8 +363,8 @@ Budget review of the cost cut
    * - Y5
      - conv and testmode run with ``minutes = 100``, over the 30-minute aim.
      - a loose gate
-     - Not met. A test-mode level takes about 45 minutes of CPU at ss_cold on its own core, so no setting at
-       or under 30 minutes holds it, and with twenty simulations on eight cores it ran 95 minutes in CI; gro
-       ran past its 30 minutes there. testmode now has 150 minutes and gro 90. Test-mode options were judged
-       on the schematic core, where test mode counts.
+     - Partly met. conv has 30 minutes, for runs of 10 to 12 minutes with one simulation a core. The testmode
+       command runs its five levels one after another on its own job while no core is idle, about 20 minutes
+       each, so it keeps 150 minutes, and gro keeps 90, since it was not timed again. Test-mode options were
+       judged on the schematic core, where test mode counts.
      - ``minutes`` in signoff/woltam.toml.

@@ -57,7 +57,7 @@ proc testmode_stand_in {root} {
 ledger="$TESTMODE_LEDGER"
 echo start >> "$ledger/events"
 echo "$(grep -c start "$ledger/events") $(grep -c end "$ledger/events")" >> "$ledger/overlap"
-sleep 1
+sleep 3
 echo end >> "$ledger/events"
 echo "count_first16 = 5"
 echo "count_last16 = 6"
@@ -68,31 +68,28 @@ echo "count = 20"
     return [file join $root bin]
 }
 
-test testmode-9 {no more runs at once than each driver's core and the spare cores} -setup {
-    set root [file join [temporaryDirectory] testmode_cores]
-    file delete -force $root
+# two drivers on a machine of the given cores, sharing the given spare tokens: the most runs at once, the
+# drivers' figures and what is left in the token folder
+proc testmode_two_drivers {root spare cores} {
     file mkdir [file join $root ledger] [file join $root runs tt] [file join $root runs ss]
     set bin [testmode_stand_in $root]
     close [open [file join $root header.spice] w]
     close [open [file join $root cells.spice] w]
-} -body {
-    set saved [array get ::env]
-    set ::env(PATH) "$bin:$::env(PATH)"
-    set ::env(TESTMODE_LEDGER) [file join $root ledger]
-    set ::env(WOLTAM_SPARE_CORES) 1
-    set ::env(SIGNOFF_HEADER) [file join $root header.spice]
-    set ::env(SIGNOFF_NETLIST) [file join $root cells.spice]
+    # the drivers get their settings through env, so that this shell's own environment stays as it was
+    set settings [list PATH=$bin:$::env(PATH) TESTMODE_LEDGER=[file join $root ledger] \
+        WOLTAM_SPARE_CORES=$spare WOLTAM_CORES=$cores SIGNOFF_HEADER=[file join $root header.spice] \
+        SIGNOFF_NETLIST=[file join $root cells.spice]]
     set drivers {}
     foreach corner {tt ss} {
-        set ::env(SIGNOFF_DIR) [file join $root runs $corner]
-        lappend drivers [open |[list tclsh [file join $::project benches testmode.tcl] 2>@1] r]
+        set here [list {*}$settings SIGNOFF_DIR=[file join $root runs $corner]]
+        lappend drivers [open |[list env {*}$here tclsh [file join $::project benches testmode.tcl] 2>@1] r]
     }
-    array unset ::env
-    array set ::env $saved
     set output ""
     foreach channel $drivers {
         append output [read $channel]
-        close $channel
+        if {[catch {close $channel}]} {
+            error "a driver failed: $output"
+        }
     }
     set most 0
     foreach line [split [string trim [testmode::read_file [file join $root ledger overlap]]] \n] {
@@ -100,6 +97,34 @@ test testmode-9 {no more runs at once than each driver's core and the spare core
         set most [expr {max($most, $started - $ended)}]
     }
     list $most [regexp -all {monotonic = 0} $output] [llength [glob -nocomplain -directory [file join $root runs spare_cores] *]]
+}
+
+# the machine is given a thousand cores, so that ngspice runs elsewhere on it leave the spare free
+test testmode-9 {with idle cores, a spare token runs a third level beside the drivers' own} -setup {
+    set root [file join [temporaryDirectory] testmode_spare]
+    file delete -force $root
+} -body {
+    testmode_two_drivers $root 1 1000
 } -cleanup {
     file delete -force $root
 } -result {3 2 0}
+
+test testmode-10 {on a machine whose one core is busy, the spare token stays unused} -setup {
+    set root [file join [temporaryDirectory] testmode_busy]
+    file delete -force $root
+} -body {
+    testmode_two_drivers $root 1 1
+} -cleanup {
+    file delete -force $root
+} -result {2 2 0}
+
+test testmode-11 {the core count is the machine's, not the OMP_NUM_THREADS of 1 that signoff sets} -body {
+    set saved [info exists ::env(OMP_NUM_THREADS)]
+    if {$saved} {set old $::env(OMP_NUM_THREADS)}
+    unset -nocomplain ::env(OMP_NUM_THREADS)
+    set free [testmode::cores]
+    set ::env(OMP_NUM_THREADS) 1
+    set held [testmode::cores]
+    if {$saved} {set ::env(OMP_NUM_THREADS) $old} else {unset ::env(OMP_NUM_THREADS)}
+    expr {$held == $free}
+} -result 1

@@ -122,9 +122,11 @@ each corner).
     make check    # the project's own Tcl tests, then signoff run on every configuration in signoff/
 
 `make layout` stops with an error when Magic fails or a GDS is missing, and when `$PYTHON_EXE` (python3 by
-default) has no KLayout module. The testmode bench runs its five levels on its own core and on spare cores
-that the three corners share; `make check TESTMODE_SPARE=N` sets how many, and the default of 12 starts every
-level at once, and `SIGNOFF_JOBS` (12 by default) sets signoff's jobs (see Simulation cost).
+default) has no KLayout module. signoff runs as many jobs as the machine has cores
+(`SIGNOFF_JOBS`). The testmode bench runs one of its five levels on its own job and each other level on one
+of `TESTMODE_SPARE` tokens (12 by default) that the three corners share, but only after two polls 2 s apart have
+found fewer ngspice runs on the machine than it has cores. That holds the run to one simulation a core,
+except where signoff starts a job in the moment after such a poll (see Simulation cost).
 
 `make gro` prints the oscillator's K, its most steps a clock and its reference charge at the three corners, and
 `make noise` prints the input-referred noise of the V-to-I, bias and array (an estimate from `.noise`, since
@@ -142,40 +144,41 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 ## Simulation cost
 
 The whole converter has 1,256 PSP devices with the core extracted, 802 of them in standard cells. CI runs the
-stock ngspice 45 build, one thread a run, with gear integration and reltol 1e-4. A clock costs as much in
-reset as converting, since the window line, the clock tree, the sampler's flip-flops and the reference pump
-switch at every edge; the clock generator alone sets 524 of the converter's 680 to 720 time points a clock.
+stock ngspice 45 build, one thread a run, with gear integration, reltol 1e-4 and, in the conv and testmode
+decks, the KLU solver in place of the default Sparse 1.3. A clock costs as much in reset as converting, since
+the window line, the clock tree, the sampler's flip-flops and the reference pump switch at every edge; the
+clock generator alone sets 524 of the converter's 680 to 720 time points a clock.
 
-| Bench, one level | Start | Clocks | CPU a run, 8 runs on 8 cores | CPU a clock | Start's share | Wall a run in CI |
-|---|---|---|---|---|---|---|
-| conv | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 845 / 1,297 / 828 CPU-s | about 19-21 / 28-32 / 16-22 CPU-s | 52 / 49 / 44 % (stopped clock and reset) | 45 to 47 / 58 to 77 / 42 to 49 min |
-| testmode | clock stopped 0.4 us, 20 clocks in reset | 84 | not timed on the extracted core; 1,375 to 1,414 CPU-s at tt on the schematic core | about 15 CPU-s at tt, schematic core | 24 % at tt, schematic core | about 103 / 127 / 100 min |
+| Bench, one level | Start | Clocks | CPU a run, 8 runs on 8 cores | CPU a clock | Start's share |
+|---|---|---|---|---|---|
+| conv, extracted core | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 588 to 625 / 608 to 678 / 595 to 648 s | about 14 to 16 CPU-s | about half (stopped clock and reset) |
+| testmode, schematic core | clock stopped 0.4 us, 20 clocks in reset | 84 | 1,048 to 1,540 s with 8 to 11 runs on 8 cores | about 12 to 18 CPU-s | 24 % |
 
-The CPU figures come from runs of the CI decks outside CI with ``stop`` and ``rusage`` added (tt / ss_cold /
-ff_hot, conv at 0.65 V on the extracted core, `/usr/bin/time`), made before the array's cascodes, which add 22
-devices. The wall figures come from the run folders of the clean-clone `.ci/run` of commit b54064e, with an
-empty HOME and the machine otherwise idle. That run ended with exit 0 (SIGNOFF OPEN for the converter, every
-failed row on the pending list, and SIGNOFF PASS for the five cell configurations) after 7,800 s of wall time
-and 60,064 CPU-s (16.7 hours, as `.ci/run` printed them), which is 600 s over CI's limit of 7,200 s. The
-array INL row's 60 samples ran in the first 14 minutes, the conv runs at the ends of full scale and gro were
-dispatched when the first conv runs had freed a job, and the five test-mode levels at ss_cold, which share the
-cores with everything else from the start, ended last, after 128 minutes. At 7.7 cores busy on average the run
-is bound by its CPU time, so it needs about 5,000 CPU-s less to fit with margin; no lever that does so has been
-measured yet. The landing before, at commit d68e442, took 6,962 s.
+The conv figures are the ngspice analysis times of `signoff sim` runs of the conv bench at all 15 points (tt /
+ss_cold / ff_hot), eight at a time on the eight cores with nothing else running; the test-mode figures come
+from the KLU runs of the comparison of solvers on the schematic core, which shared the cores with the Sparse
+runs (design notes, CI within its time). The extracted core's test-mode levels were not timed outside CI.
+The start's shares are those measured with Sparse (design notes, where a clock's time goes).
 
-The whole run stays far over the 3 CPU-hours aimed for. The test-mode window alone is 15 levels of 64
-clocks, about 21,000 CPU-s at the present cost of a clock. Three levers were measured and none was adopted
+Two levers cut the cost, each measured on the CI decks (design notes, CI within its time). Sparse 1.3 spent
+about half of each clock's CPU at ss_cold on the same Newton iterations, and KLU takes it back: a conv run
+costs about the same at every corner, and no conv figure moved by more than 0.0066 % FS in code error or 0.034
+mV in V_i's change, against a tenth of the rows' limits of 0.5 % FS and 4 mV; and test mode on the schematic
+core counted the same at fourteen of its fifteen points and one more at the fifteenth. KLU breaks `.noise`, so
+the other benches keep Sparse. And twice as many runs as cores cost 17 % more CPU for the same iterations,
+while the clean-clone CI run of commit b54064e put up to 27 simulations on the eight cores and took 7,800 s of
+wall time and 60,064 CPU-s, 600 s over CI's limit of 7,200 s: signoff now runs as many jobs as cores and the
+test-mode levels beyond a driver's own job wait for an idle core (Use).
+
+The whole run stays over the 3 CPU-hours aimed for: the test-mode window alone is 15 levels of 64 clocks,
+about 14,000 CPU-s at the present cost of a clock. Two levers were measured before and not adopted
 (design notes, cost on the drawn core): conv with 16 fewer clocks in reset left V_i drifting 17 to 46 mV and
 moved the code error by up to 0.65 % FS at tt; reltol 1e-3 in test mode counted 5 to 7 high and stopped one
-run; and holding the run to eight simulations at once would make CI take about two hours by a schedule of the
-measured run times, since the test-mode levels then queue behind each other. The next lever is the cost of a
-clock itself, three quarters of whose time points come from the window line, or a test-mode start and
-tolerance whose shift is within one count. Every figure of the rows is taken at reltol 1e-4. The fbarray
-bench takes 20 ps as its largest step in place of 5 ps, which moved its INL by 0.008 % FS and cut its time
-about four times; 50 ps moved single samples by up to 0.046 % FS and was not taken. The array INL row now runs
-its 20 samples at each of the three corners, 40 runs more, while the planted fault on the array's column
-pitch was retired with the drawing it tested, which takes its 20 array runs out of CI (design notes, feedback
-array at every corner).
+run. The next lever is the cost of a clock itself, three quarters of whose time points come from the window
+line, or a test-mode start whose shift is within one count. The fbarray bench takes 20 ps as its largest
+step in place of 5 ps, which moved its INL by 0.008 % FS and cut its time about four times; 50 ps moved single
+samples by up to 0.046 % FS and was not taken. The array INL row runs its 20 samples at each of the three
+corners (design notes, feedback array at every corner).
 
 `make sim` on a clean clone of commit b54064e, with an empty HOME and the machine otherwise idle, took 974 s
 of wall time and 2,850 CPU-s and printed the tt DC figures of the table (0.20 / 0.31 / 0.49 % FS, 486.9 uW at
