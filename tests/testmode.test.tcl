@@ -75,8 +75,9 @@ proc testmode_two_drivers {root spare cores} {
     set bin [testmode_stand_in $root]
     close [open [file join $root header.spice] w]
     close [open [file join $root cells.spice] w]
-    # the drivers get their settings through env, so that this shell's own environment stays as it was
-    set settings [list PATH=$bin:$::env(PATH) TESTMODE_LEDGER=[file join $root ledger] \
+    # the drivers get their settings through env, so that this shell's own environment stays as it was, and
+    # TMPDIR of their own, so that their turn is not shared with drivers elsewhere on the machine
+    set settings [list PATH=$bin:$::env(PATH) TMPDIR=$root TESTMODE_LEDGER=[file join $root ledger] \
         WOLTAM_SPARE_CORES=$spare WOLTAM_CORES=$cores SIGNOFF_HEADER=[file join $root header.spice] \
         SIGNOFF_NETLIST=[file join $root cells.spice]]
     set drivers {}
