@@ -1007,6 +1007,15 @@ Solvers in test mode
    1,172 to 2,299 s with Sparse, the most at ss_cold. The extracted core's test-mode levels were not run
    with KLU outside CI; they count 4 at every level with Sparse (testmode_monotonic in signoff/pending).
 
+CI run with both levers
+   The clean-clone CI run of commit 535a3f7 took 5,838 s of wall time and 39,302 CPU-s, against 7,800 s and
+   60,064 CPU-s for commit b54064e. Its conv figures equal those of the KLU trial above to every printed
+   digit, the extracted core's test mode counts 4 at every level at all three corners with a drift of -4 as
+   with Sparse, and no other figure changed. A conv run took 649 to 775 s and a test-mode level 1,271 to
+   1,397 s of analysis time. The test-mode levels started 22 minutes into the run, behind the array's
+   samples and the first conv runs, and the driver's idle-core rule gave the first spare cores to tt and
+   ff_hot, so the last levels at ss_cold started late and ended at 95 minutes.
+
 Core count under signoff
    The first test-mode driver that waited for idle cores never started a second level under ``signoff sim``:
    signoff sets OMP_NUM_THREADS to 1 for its runs, and coreutils' ``nproc`` prints that in place of the

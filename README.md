@@ -23,17 +23,17 @@ VIN --[ vtoi: rppd, FVF ]--I_m--> V_i --[ idc: ramp, detector ]--crossed--> [ gr
 ## Results
 
 The table gives the state of each row, one corner a column (tt / ss_cold / ff_hot). Every figure comes from
-the clean-clone CI run of commit b54064e, in which the four drawn cells (woltam_bias, woltam_vtoi, woltam_idc,
+the clean-clone CI run of commit 535a3f7, in which the four drawn cells (woltam_bias, woltam_vtoi, woltam_idc,
 woltam_fbarray) are simulated extracted (C only) in every bench and the other blocks from their schematics
 with estimated wire loads, except where a row names another run. The `signoff sim` runs made while this state
 was built read the same figures. Rows that are not met stand in `signoff/pending`, which CI prints.
 
 | Figure | Specification or row | Result | Bench, netlist |
 |---|---|---|---|
-| DC code error at 0.55 / 0.65 / 0.75 V | 5 % FS at tt | 0.20 / 0.31 / 0.49 % FS | conv, extracted core |
+| DC code error at 0.55 / 0.65 / 0.75 V | 5 % FS at tt | 0.19 / 0.31 / 0.49 % FS | conv, extracted core |
 | DC code error, untrimmed | 25 % FS | ss_cold 0.60 / 1.45 / 3.69, ff_hot 5.30 / 8.46 / 11.41 % FS | conv, extracted core |
-| Code error at 0.45 / 0.85 V from reset | 25 % FS | tt 0.11 / 0.20, ss_cold 2.36 / 6.00, ff_hot 2.26 / 13.87 % FS | conv, extracted core |
-| V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | tt 24.2 / 6.3, ss_cold 2.0 / 58.2 (pending), ff_hot 18.9 / 21.9 mV | conv, extracted core |
+| Code error at 0.45 / 0.85 V from reset | 25 % FS | tt 0.11 / 0.20, ss_cold 2.36 / 6.01, ff_hot 2.26 / 13.87 % FS | conv, extracted core |
+| V_i change over 16 clocks at 0.45 / 0.85 V | 40 mV (project row) | tt 24.2 / 6.3, ss_cold 2.0 / 58.1 (pending), ff_hot 18.9 / 21.9 mV | conv, extracted core |
 | Supply power at 0.65 V | 0.5 mW at tt | 487 uW (VDD alone, which carries IBIAS) | conv, extracted core |
 | Late feedback bits | none | none in the 15 conv runs | conv, extracted core |
 | Test-mode count, 64 clocks, 0.45 to 0.85 V | strict rise | no rise: 4 at every level at all three corners, so test mode does not count on the drawn detector (pending) | testmode, extracted core |
@@ -151,14 +151,21 @@ clock generator alone sets 524 of the converter's 680 to 720 time points a clock
 
 | Bench, one level | Start | Clocks | CPU a run, 8 runs on 8 cores | CPU a clock | Start's share |
 |---|---|---|---|---|---|
-| conv, extracted core | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 588 to 625 / 608 to 678 / 595 to 648 s | about 14 to 16 CPU-s | about half (stopped clock and reset) |
-| testmode, schematic core | clock stopped 0.4 us, 20 clocks in reset | 84 | 1,048 to 1,540 s with 8 to 11 runs on 8 cores | about 12 to 18 CPU-s | 24 % |
+| conv, extracted core | clock stopped 0.4 us, 20 clocks in reset, 4 discarded | 40 | 588 to 625 / 608 to 678 / 595 to 648 s; 649 to 775 s in CI | about 14 to 16 CPU-s (16 to 19 in CI) | about half (stopped clock and reset) |
+| testmode, extracted core | clock stopped 0.4 us, 20 clocks in reset | 84 | 1,271 to 1,397 s in CI | about 15 to 17 CPU-s | 24 % |
 
 The conv figures are the ngspice analysis times of `signoff sim` runs of the conv bench at all 15 points (tt /
-ss_cold / ff_hot), eight at a time on the eight cores with nothing else running; the test-mode figures come
-from the KLU runs of the comparison of solvers on the schematic core, which shared the cores with the Sparse
-runs (design notes, CI within its time). The extracted core's test-mode levels were not timed outside CI.
-The start's shares are those measured with Sparse (design notes, where a clock's time goes).
+ss_cold / ff_hot), eight at a time on the eight cores with nothing else running, and of the clean-clone CI
+run of commit 535a3f7, which held eight simulations on the eight cores; the test-mode figures come from that
+CI run. The start's shares are those measured with Sparse (design notes, where a clock's time goes).
+
+That CI run (empty HOME, `.ci/run` of a fresh clone) ended with exit 0 after 5,838 s of wall time and 39,302
+CPU-s (10.92 hours, as `.ci/run` printed them): SIGNOFF OPEN for the converter, every failed row on the
+pending list, and SIGNOFF PASS for the five cell configurations. The test-mode levels were dispatched 22
+minutes into the run, after the array's samples and the first conv runs, and the last level at ss_cold ended
+at 95 minutes. Its first five minutes shared the machine with a run of the project's Tcl tests, and 12 minutes
+of its last 22 with `make sim`. The landing before, at commit d68e442, took 6,962 s, and the run of commit b54064e
+7,800 s.
 
 Two levers cut the cost, each measured on the CI decks (design notes, CI within its time). Sparse 1.3 spent
 about half of each clock's CPU at ss_cold on the same Newton iterations, and KLU takes it back: a conv run
@@ -180,9 +187,9 @@ step in place of 5 ps, which moved its INL by 0.008 % FS and cut its time about 
 samples by up to 0.046 % FS and was not taken. The array INL row runs its 20 samples at each of the three
 corners (design notes, feedback array at every corner).
 
-`make sim` on a clean clone of commit b54064e, with an empty HOME and the machine otherwise idle, took 974 s
-of wall time and 2,850 CPU-s and printed the tt DC figures of the table (0.20 / 0.31 / 0.49 % FS, 486.9 uW at
-0.65 V).
+`make sim` on a clean clone of commit 535a3f7, with an empty HOME, took 748 s of wall time and 2,197 CPU-s and
+printed the tt DC figures of the table (0.19 / 0.31 / 0.49 % FS, 486.9 uW at 0.65 V); it ran beside the last
+four simulations of the CI run, seven on the eight cores.
 
 ## Layout of the repository
 
