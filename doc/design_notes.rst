@@ -1027,4 +1027,5 @@ Turn of one run folder
    Six drivers started from six ``signoff sim`` folders at once put eleven runs on the eight cores: the turn
    that lets one driver count and start at a time was a file in the run folder, so each folder had its own.
    The turn is now one file in TMPDIR (or /tmp) for the whole machine, taken back from a stopped driver after
-   ten seconds.
+   ten seconds. Two runs of the Tcl tests at once then failed the two driver tests in one of them, since both
+   suites' drivers shared that file; each test now gives its drivers a TMPDIR of its own.
