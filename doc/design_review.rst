@@ -363,8 +363,8 @@ Budget review of the cost cut
    * - Y5
      - conv and testmode run with ``minutes = 100``, over the 30-minute aim.
      - a loose gate
-     - Partly met. conv has 30 minutes, for runs of 10 to 12 minutes with one simulation a core. The testmode
-       command runs its five levels one after another on its own job while no core is idle, about 20 minutes
-       each, so it keeps 150 minutes, and gro keeps 90, since it was not timed again. Test-mode options were
+     - Partly met. conv has 30 minutes, for runs of 10 to 13 minutes with one simulation a core. The testmode
+       command runs its five levels one after another on its own job while no core is idle, 21 to 23 minutes
+       each in CI, so it keeps 150 minutes, and gro keeps 90, since it was not timed again. Test-mode options were
        judged on the schematic core, where test mode counts.
      - ``minutes`` in signoff/woltam.toml.
