@@ -262,8 +262,8 @@ that the project does not run. Its findings were each seen in a run or in the fi
        The next trial is an auto-zero placed after P1 with DET's tracks shortened, after the model, the test
        logic and the datasheet.
      - ``testmode`` at three corners on the extracted core (rows pending); the trace of DI and DET at tt in the
-       design notes. On the schematic core the same deck counts 87 to 154 at tt (design notes, cost on the
-       drawn core).
+       design notes. On the schematic core the same deck counts 86 to 154 at tt on this state (design notes,
+       solvers in test mode).
    * - X3
      - CI took 6,800 s of its 7,200 s, 47,409 CPU-s for the clean-clone run of 14500a4, with up to twenty
        ngspice runs on eight cores.
@@ -365,6 +365,6 @@ Budget review of the cost cut
      - a loose gate
      - Partly met. conv has 30 minutes, for runs of 10 to 13 minutes with one simulation a core. The testmode
        command runs its five levels one after another on its own job while no core is idle, 21 to 23 minutes
-       each in CI, so it keeps 150 minutes, and gro keeps 90, since it was not timed again. Test-mode options were
-       judged on the schematic core, where test mode counts.
+       each in CI, so it keeps 150 minutes, and gro keeps 90, since it was not timed again. Test-mode options
+       were judged on the schematic core, where test mode counts.
      - ``minutes`` in signoff/woltam.toml.
