@@ -1023,6 +1023,12 @@ Core count under signoff
    Makefile now call ``nproc`` with OMP_NUM_THREADS and OMP_THREAD_LIMIT removed, and a Tcl test checks that
    the count does not follow OMP_NUM_THREADS.
 
+Environment of the driver tests
+   The old driver test set its settings in Tcl's ``env`` array and put the saved copy back with ``array unset``
+   and ``array set``, which leaves ``env`` a plain array no longer tied to the process environment. A second
+   driver test after it then started its drivers with the first test's run folders, and they failed on each
+   other's status files. The tests now pass each driver its settings through ``env`` on the command line.
+
 Turn of one run folder
    Six drivers started from six ``signoff sim`` folders at once put eleven runs on the eight cores: the turn
    that lets one driver count and start at a time was a file in the run folder, so each folder had its own.
