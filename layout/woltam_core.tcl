@@ -312,6 +312,16 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}} {share
             lappend shapes [list m2 [expr {$tap_strap - 0.15}] [expr {$tap_y - 0.3}] [expr {$tap_strap + 0.15}] [expr {$tap_y + 0.3}]]
             lappend shapes [list via1 [expr {$tap_strap - 0.1}] [expr {$tap_y - 0.1}] [expr {$tap_strap + 0.1}] [expr {$tap_y + 0.1}]]
             lappend terminals [list $body $tap_strap $tap_y m2 down]
+            # the kit's latch-up rules LU.a and LU.b keep every part of a device's active within 20 um of a
+            # tie, so a row reaching farther from its strip gets a second one above, joined on Metal1 at the left
+            if {$high - $tap_y > 20.0} {
+                set top_y [expr {$high + 0.8}]
+                set high [expr {$high + 1.4}]
+                lappend shapes [list $implant [expr {$tap_left - 0.07}] [expr {$top_y - 0.22}] [expr {$right + 0.07}] [expr {$top_y + 0.22}]]
+                lappend shapes [list m1 [expr {$tap_left - 0.05}] [expr {$top_y - 0.15}] [expr {$right + 0.05}] [expr {$top_y + 0.15}]]
+                lappend shapes [list $contact $tap_left [expr {$top_y - 0.15}] $right [expr {$top_y + 0.15}]]
+                lappend shapes [list m1 [expr {$tap_left - 0.05}] $tap_y [expr {$tap_left + 0.25}] $top_y]
+            }
             if {$kind eq "p"} {
                 lappend shapes [list nwell [expr {$tap_left - 0.5}] [expr {$low + 0.1}] [expr {$right + 0.6}] [expr {$high + 0.3}]]
             }

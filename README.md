@@ -90,10 +90,19 @@ which runs at 40 uA so that the units' gate line settles within the start.
 device generators (`make layout`, written to `build/layout/`). Every cell has zero DRC errors and an LVS match in
 its own configuration of kind analog (`signoff/woltam_CELL.toml`), with one row on the cell alone.
 
+Each MOS row has a substrate or well strip below it. The kit's latch-up rules LU.a and LU.b keep every part of a
+device's active within 20 um of such a tie, so the script adds a second strip above any row whose devices reach
+farther than 20 um from the first; only woltam_vtoi's NMOS row, with the 20 um fingers of M2 and MM, needs one.
+The kit's deck as `signoff` runs it flags an active shape only when no part of it lies within 20 um of a tie, so
+it cannot see a long finger that ends too far away. A KLayout run of LU.a and LU.b part by part, made once on
+the four cells of this state outside CI and not kept in the project, found no part farther than 20 um.
+
+Size, area and extracted wiring are the figures area_um2 and wiring_fF of each cell's own `signoff run`.
+
 | Cell | Size | Area | Extracted wiring | Matching |
 |---|---|---|---|---|
 | woltam_bias | 161.9 x 139.9 um | 22,651 um2 | 1,244 fF | mirror rows symmetric about their middle, the NMOS mirror folded into two identical rows, dummies at the ends |
-| woltam_vtoi | 140.9 x 102.3 um | 14,418 um2 | 663 fF | M2 and MM as M2 MM MM M2 between dummies, R_in with dummy bars, MLS in its own well |
+| woltam_vtoi | 140.9 x 103.7 um | 14,616 um2 | 666 fF | M2 and MM as M2 MM MM M2 between dummies, with substrate strips below and above, R_in with dummy bars, MLS in its own well |
 | woltam_idc | 200.9 x 124.3 um | 24,972 um2 | 671 fF | C1 to C6 in one row, MR0 between MR1 to MR4, the detector in two short rows of its own, PREB kept from DI |
 | woltam_fbarray | 309.5 x 149.3 um | 46,218 um2 | 2,382 fF | master and seven units in two mirrored rows on one centroid, dummies at both ends, unit drains of equal length between VSS shields; each unit's cascode, switch pair and dump PMOS in a row of their own turned upside down, in logic columns of 18.0 um (30 track pitches) |
 
