@@ -23,7 +23,7 @@ VIN --[ vtoi: rppd, FVF ]--I_m--> V_i --[ idc: ramp, detector ]--crossed--> [ gr
 ## Results
 
 The table gives the state of each row, one corner a column (tt / ss_cold / ff_hot). Every figure comes from
-the clean-clone CI run of commit 535a3f7, in which the four drawn cells (woltam_bias, woltam_vtoi, woltam_idc,
+the clean-clone CI run of commit 6bd3f9a, in which the four drawn cells (woltam_bias, woltam_vtoi, woltam_idc,
 woltam_fbarray) are simulated extracted (C only) in every bench and the other blocks from their schematics
 with estimated wire loads, except where a row names another run. The `signoff sim` runs made while this state
 was built read the same figures. Rows that are not met stand in `signoff/pending`, which CI prints.
@@ -41,7 +41,7 @@ was built read the same figures. Rows that are not met stand in `signoff/pending
 | VTC INL | 0.3 % FS | 0.0101 / 0.0066 / 0.0088 % FS | vtc, extracted core |
 | Feedback array INL, worst of 20 samples | 0.3 % FS at every corner | 0.151 / 0.136 / 0.178 % FS (unit sigma, RMS of the samples: 0.094 / 0.128 / 0.095 %) | fbarray, 20 fixed seeds at each corner, extracted array |
 | FVF phase margin | 45 deg | 80.4 / 81.0 / 79.7 deg | fvf, extracted core |
-| Output cascode phase margin, both ends of the V_i swing | 45 deg | 59.4 / 59.3 / 59.8 deg | cascode, extracted core |
+| Output cascode phase margin, both ends of the V_i swing | 45 deg | 59.5 / 59.4 / 59.9 deg | cascode, extracted core |
 | Oscillator reference at the first measured clock | 1 % | 0.020 / 0.036 / 0.086 % | startup, schematic |
 | Oscillator K, steps in one P2 window | 6.8 to 8.2 (project row) | 7.45 / 5.75 / 7.55 (pending) | gro, schematic |
 | Most steps in one clock | | 6.7 / 4.9 / 6.9 | gro, schematic |
@@ -50,7 +50,7 @@ was built read the same figures. Rows that are not met stand in `signoff/pending
 | Unit charge change, V_i 0.45 to 0.65 V | 0.1 % (project row) | 2.21 / 1.17 / 3.09 % (pending; 10.9 / 5.0 / 16.4 % before the unit cascodes) | unitcharge, extracted array |
 | Input-referred noise of V-to-I, bias and array, 1 MHz | 100 uV rms (project row) | 137.3 uV rms at tt, an estimate from `.noise` (pending) | noise, extracted core |
 | Least V_DS - V_dsat of M1, M2, MM, MC | 30 mV (project row) | 61 / 79 / 34 mV | headroom, schematic |
-| V-to-I charge at 0.65 V, 10 mismatch samples | 4.2 % FS (project row) | -1.80 to +0.30 % FS | offset, tt, extracted core |
+| V-to-I charge at 0.65 V, 10 mismatch samples | 4.2 % FS (project row) | -1.17 to +0.68 % FS (see below) | offset, tt, extracted core |
 | V_X | 0.25 V +-25 mV | 0.254 / 0.225 / 0.269 V (`signoff sim` runs of vtc on the extracted core) | vtc, extracted core |
 | SNDR | 48 dB | not built (pending) | model |
 | SFDR | 50 dB | not built in the model (pending); the transistors fail it: `make sine` at tt, extracted core, reads h2 at -41.9 dBc (run before the unit cascodes) | model |
@@ -59,6 +59,11 @@ was built read the same figures. Rows that are not met stand in `signoff/pending
 The mean code is charge corrected: the unit step q_u is the slope of V_i's change over a clock (read at the end
 of P2) against that clock's code in the same run, and the mean is (sum of codes - (V_i,last - V_i,first)/q_u)
 over the 16 measured clocks. conv prints q_u, the correction and V_i at both ends.
+
+The offset row's samples draw their mismatch device by device in the order in which the extracted netlist lists
+the devices. The second substrate strip in woltam_vtoi (Drawn core) changed that order, so each sample's draws
+fall on other devices: the same bench at tt on the layout before the strip (commit 87f413b, a `signoff sim` run
+outside CI) reads -1.80 to +0.30 % FS with a sample sigma of 0.64 % FS, against 0.62 % FS now.
 
 ### Supply current by block
 
@@ -175,6 +180,10 @@ minutes into the run, after the array's samples and the first conv runs, and the
 at 95 minutes. Its first five minutes shared the machine with a run of the project's Tcl tests, and 12 minutes
 of its last 22 with `make sim`. The landing before, at commit d68e442, took 6,962 s, and the run of commit b54064e
 7,800 s.
+The clean-clone CI run of commit 6bd3f9a, whose only change to the circuit is woltam_vtoi's second substrate
+strip, ended with exit 0 after 6,301 s and 42,521 CPU-s (11.81 hours), with conv runs of 702 to 802 s and
+test-mode levels of 1,332 to 1,649 s of analysis time; nothing but a few seconds of `duplicates` shared the
+machine with it.
 
 Two levers cut the cost, each measured on the CI decks (design notes, CI within its time). Sparse 1.3 spent
 about half of each clock's CPU at ss_cold on the same Newton iterations, and KLU takes it back: a conv run
