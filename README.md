@@ -208,6 +208,8 @@ corners (design notes, feedback array at every corner).
 `make sim` on a clean clone of commit 535a3f7, with an empty HOME, took 748 s of wall time and 2,197 CPU-s and
 printed the tt DC figures of the table (0.19 / 0.31 / 0.49 % FS, 486.9 uW at 0.65 V); it ran beside the last
 four simulations of the CI run, seven on the eight cores.
+On a clean clone of commit b6b1be6, alone on the machine, it took 856 s of wall time and 2,481 CPU-s and printed
+the same three figures.
 
 ## Layout of the repository
 
