@@ -254,6 +254,14 @@ proc compare_tracks {track_y first second} {
     return [expr {[dict get $track_y $first] < [dict get $track_y $second] ? -1 : 1}]
 }
 
+# a tap strip along a row from left to right, centred on y: implant, Metal1 and a row of contacts
+proc strip_shapes {implant contact left right y} {
+    return [list \
+        [list $implant [expr {$left - 0.07}] [expr {$y - 0.22}] [expr {$right + 0.07}] [expr {$y + 0.22}]] \
+        [list m1 [expr {$left - 0.05}] [expr {$y - 0.15}] [expr {$right + 0.05}] [expr {$y + 0.15}]] \
+        [list $contact $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]]]
+}
+
 proc rows_right {placed first last} {
     set right 0.0
     foreach row [lrange $placed $first $last] {set right [expr {max($right, [lindex $row 5])}]}
@@ -306,9 +314,7 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}} {share
             set contact [expr {$kind eq "n" ? "psc" : "nsc"}]
             set implant [expr {$kind eq "n" ? "psd" : "nsd"}]
             set tap_left [expr {$tap_strap - 0.3}]
-            lappend shapes [list $implant [expr {$tap_left - 0.07}] [expr {$tap_y - 0.22}] [expr {$right + 0.07}] [expr {$tap_y + 0.22}]]
-            lappend shapes [list m1 [expr {$tap_left - 0.05}] [expr {$tap_y - 0.15}] [expr {$right + 0.05}] [expr {$tap_y + 0.15}]]
-            lappend shapes [list $contact $tap_left [expr {$tap_y - 0.15}] $right [expr {$tap_y + 0.15}]]
+            lappend shapes {*}[strip_shapes $implant $contact $tap_left $right $tap_y]
             lappend shapes [list m2 [expr {$tap_strap - 0.15}] [expr {$tap_y - 0.3}] [expr {$tap_strap + 0.15}] [expr {$tap_y + 0.3}]]
             lappend shapes [list via1 [expr {$tap_strap - 0.1}] [expr {$tap_y - 0.1}] [expr {$tap_strap + 0.1}] [expr {$tap_y + 0.1}]]
             lappend terminals [list $body $tap_strap $tap_y m2 down]
@@ -317,9 +323,7 @@ proc draw_cell {cell devices rows ports {order {}} {groups {}} {local {}} {share
             if {$high - $tap_y > 20.0} {
                 set top_y [expr {$high + 0.8}]
                 set high [expr {$high + 1.4}]
-                lappend shapes [list $implant [expr {$tap_left - 0.07}] [expr {$top_y - 0.22}] [expr {$right + 0.07}] [expr {$top_y + 0.22}]]
-                lappend shapes [list m1 [expr {$tap_left - 0.05}] [expr {$top_y - 0.15}] [expr {$right + 0.05}] [expr {$top_y + 0.15}]]
-                lappend shapes [list $contact $tap_left [expr {$top_y - 0.15}] $right [expr {$top_y + 0.15}]]
+                lappend shapes {*}[strip_shapes $implant $contact $tap_left $right $top_y]
                 lappend shapes [list m1 [expr {$tap_left - 0.05}] $tap_y [expr {$tap_left + 0.25}] $top_y]
             }
             if {$kind eq "p"} {
