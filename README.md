@@ -102,13 +102,14 @@ The kit's deck as `signoff` runs it flags an active shape only when no part of i
 it cannot see a long finger that ends too far away. A KLayout run of LU.a and LU.b part by part, made once on
 the four cells of this state outside CI and not kept in the project, found no part farther than 20 um.
 
-Size, area and extracted wiring are the figures area_um2 and wiring_fF of each cell's own `signoff run`.
+Size, area and extracted wiring are the figures area_um2 and wiring_fF of each cell's own configuration in the
+clean-clone CI run of commit 6bd3f9a.
 
 | Cell | Size | Area | Extracted wiring | Matching |
 |---|---|---|---|---|
 | woltam_bias | 161.9 x 139.9 um | 22,651 um2 | 1,244 fF | mirror rows symmetric about their middle, the NMOS mirror folded into two identical rows, dummies at the ends |
 | woltam_vtoi | 140.9 x 103.7 um | 14,616 um2 | 666 fF | M2 and MM as M2 MM MM M2 between dummies, with substrate strips below and above, R_in with dummy bars, MLS in its own well |
-| woltam_idc | 200.9 x 124.3 um | 24,972 um2 | 671 fF | C1 to C6 in one row, MR0 between MR1 to MR4, the detector in two short rows of its own, PREB kept from DI |
+| woltam_idc | 200.9 x 124.3 um | 24,972 um2 | 672 fF | C1 to C6 in one row, MR0 between MR1 to MR4, the detector in two short rows of its own, PREB kept from DI |
 | woltam_fbarray | 309.5 x 149.3 um | 46,218 um2 | 2,382 fF | master and seven units in two mirrored rows on one centroid, dummies at both ends, unit drains of equal length between VSS shields; each unit's cascode, switch pair and dump PMOS in a row of their own turned upside down, in logic columns of 18.0 um (30 track pitches) |
 
 The converter's configuration (`signoff/woltam.toml`) gives the four cells their layout keys, so every bench
