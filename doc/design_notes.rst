@@ -511,6 +511,14 @@ rppd in Magic's GDS
    Magic writes rppd without the EXTBlock layer, so neither DRC nor LVS saw a resistor. The layout script has
    KLayout copy each bar's SalBlock onto EXTBlock after Magic writes the GDS.
 
+Latch-up reach of long fingers
+   woltam_vtoi's NMOS row had one substrate strip, below it, and the top 0.76 um of the 20 um fingers of M2, MM
+   and their dummies lay more than 20 um from it, against the kit's LU.b. The kit's deck flags an N+ shape only
+   when no part of it is within reach of a tie, so signoff's drc passed it; a full KLayout run of the rules
+   found it (issue 22). A row whose devices reach more than 20 um from its strip now gets a second strip above,
+   joined on Metal1 at its left end; a one-off KLayout run of LU.a and LU.b part by part outside the project
+   finds no part beyond 20 um in the four cells.
+
 Small metal shapes
    The generators' Metal2 pads on 0.13 um gates and narrow drains are below the Metal2 minimum area, and the
    contact heads of multi-finger 0.13 um devices sit closer than the metal spacing. Every terminal gets a
